@@ -1,0 +1,1 @@
+"""opal-strip channel: measurements, sizing tables and noise model."""

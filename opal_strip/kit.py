@@ -1,0 +1,63 @@
+"""Run ngspice on the IHP SG13G2 kit outside signoff (sizing tables, design sweeps)."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+MODELS = "libs.tech/ngspice/models"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+CORNERS = {
+    "tt": ("tt", "typ", 1.2, 27),
+    "ss_cold": ("ss", "wcs", 1.08, -20),
+    "ss_hot": ("ss", "wcs", 1.08, 85),
+    "ff_cold": ("ff", "bcs", 1.32, -20),
+    "ff_hot": ("ff", "bcs", 1.32, 85),
+}
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    kit = Path(root) / "ihp-sg13g2"
+    if not (kit / MODELS / "cornerMOSlv.lib").is_file():
+        raise KitError(f"no sg13g2 models under {kit}")
+    return kit
+
+
+def header(corner="tt"):
+    """Model and temperature lines for one corner, as a deck's first lines."""
+    process, passive, vdd, temp = CORNERS[corner]
+    models = kit_root() / MODELS
+    lines = [
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{passive}",
+        f".lib {models}/cornerCAP.lib cap_{passive}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, folder, timeout=600):
+    """Write deck into folder and run ngspice in batch mode there; return its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = kit_root() / "libs.tech/ngspice/osdi"
+    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    init += [f"osdi '{osdi / name}'" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    (folder / "run.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                          text=True, timeout=timeout)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
+        raise KitError(f"ngspice failed in {folder}:\n{log[-2000:]}")
+    return log
