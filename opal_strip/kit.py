@@ -54,8 +54,10 @@ def run(deck, folder, timeout=600):
     init += [f"osdi '{osdi / name}'" for name in OSDI]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     (folder / "run.sp").write_text(deck)
+    # benches include their frame through $ROOT, as signoff runs them
+    environment = dict(os.environ, ROOT=str(Path(__file__).resolve().parent.parent))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                          text=True, timeout=timeout)
+                          text=True, timeout=timeout, env=environment)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     if done.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):

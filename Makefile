@@ -1,0 +1,25 @@
+PYTHON ?= python3
+CONFIG := signoff/opal_strip.toml
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: setup tables test main signoff crossings clean
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+tables: setup
+	$(PYTHON) -m opal_strip.gmid build/gmid
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# the channel at the typical corner: gain, peaking time and ENC
+main: setup
+	signoff sim $(CONFIG) pulse --corner tt
+	signoff sim $(CONFIG) noise --corner tt
+
+signoff: setup
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec .pytest_cache

@@ -1,0 +1,10 @@
+* silicon strip bench model: 10 pf to a clean node, 1 na of leakage with its shot noise,
+* and charge through an injection capacitor from the drive node
+.subckt detector in drive cdet=10p
+cinj drive in 100f
+cstrip in 0 {cdet-100f}
+ileak in 0 1n
+* 4kT/R equals 2qI at 1 na when R = 2kT/(qI), which is proportional to absolute temperature
+rshot in shot 51.73meg tc1=3.3317e-3
+cshot shot 0 1u
+.ends detector

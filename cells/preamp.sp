@@ -1,0 +1,115 @@
+.subckt preamp vdd vss in gate out pz ib
+
+* input device
+xm1 src1 gate vss vss sg13_lv_nmos w=2000u l=0.5u ng=200
+* gm/id 21 at l=0.5u (table): 1 ua/um, gm 42 ms; cgg 3.5 pf against 10 pf of strip (width sweep sets w)
+xm1c fold g1c src1 vss sg13_lv_nmos w=800u l=0.25u ng=80
+* gm/id 20 at l=0.25u (table): 2.2 ua/um; lifts the fold node's resistance and hides the input's drain
+
+* input-branch source and its cascode
+xm2 src gfilt vdd vdd sg13_lv_pmos w=2500u l=1u ng=250
+* gm/id 11 at l=1u (table): 1 ua/um, vsd sat near 0.2 v; gm 27 ms keeps its noise under the input's
+xm2c fold gcfilt src vdd sg13_lv_pmos w=830u l=0.25u ng=83
+* gm/id 12 at l=0.25u (table): 3 ua/um, 0.15 v of headroom; short l keeps the fold node small
+
+* folded cascode in its own n-well
+xm3 out g3 fold fold sg13_lv_pmos w=400u l=0.25u ng=40
+* gm/id 15 at l=0.25u (table): 1.3 ua/um, gm 7.5 ms; low vsg keeps the fold node down at ss_cold
+xm3s st g3 fold fold sg13_lv_pmos w=2u l=2u
+* start-up sense: under 1 ua against the 5 ua pull-down unless the fold node is high
+
+* output sink, cascoded
+xm4 snk nc vss vss sg13_lv_nmos w=1000u l=2u ng=100
+* gm/id 18 at l=2u (table): 0.5 ua/um, vds sat near 0.1 v at the ff_hot baseline; gain 43
+xm4c out nd snk vss sg13_lv_nmos w=400u l=0.5u ng=40
+* gm/id 19 at l=0.5u (table): 1.25 ua/um, gain 28; raises the output resistance over the 4 kohm closed-loop value
+
+* feedback and pole-zero network
+xcf out in cap_cmim w=8.11u l=8.11u
+* 100 ff: 16 fc gives 160 mv
+xrf out vgf in vss sg13_lv_nmos w=0.15u l=40u
+* linear-region unit: about 2.6 mohm at half its replica current
+xcpz1 out pz cap_cmim w=8.11u l=8.11u
+xcpz2 out pz cap_cmim w=8.11u l=8.11u
+xcpz3 out pz cap_cmim w=8.11u l=8.11u
+xcpz4 out pz cap_cmim w=8.11u l=8.11u
+xcpz5 out pz cap_cmim w=8.11u l=8.11u
+xrpz1 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
+xrpz2 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
+xrpz3 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
+xrpz4 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
+xrpz5 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
+* five cf and rf units: rpz cpz equals rf cf by construction
+
+* rf gate replica
+xmrep rep rep vss vss sg13_lv_nmos w=10u l=0.5u
+* 10 ua in 10 um: the input device's density, so rep sits at the input level
+xrfr1 vgf vgf rep vss sg13_lv_nmos w=0.15u l=40u
+xrfr2 vgf vgf rep vss sg13_lv_nmos w=0.15u l=40u
+xrfr3 vgf vgf rep vss sg13_lv_nmos w=0.15u l=40u
+xrfr4 vgf vgf rep vss sg13_lv_nmos w=0.15u l=40u
+* four saturated units at 100 na each set the gate of rf and rpz
+xmdc in ndc vss vss sg13_lv_nmos w=0.2u l=6u
+* a third of a unit's replica current through rf, so rf sits in its linear region 0.18 vov below the output
+
+* pmos reference, self-biased cascode
+xm2r refa refc vdd vdd sg13_lv_pmos w=10u l=1u
+xm2cr refc ib refa vdd sg13_lv_pmos w=3.3u l=0.25u
+* 1/250 of xm2 in the same 10 um fingers, since narrow-width effects dominate the ratio
+xrc refc ib vss rppd w=0.5u l=48u
+* 25 kohm: 0.22 v across xm2r
+
+* gate filters to vdd
+xrg refc gfilt vss rppd w=0.5u l=192u
+xcg gfilt vdd vdd vdd sg13_lv_pmos w=120u l=10u ng=12
+* 100 kohm into 10 pf plus the 11 pf gate of xm2: 80 khz holds vsg through a supply step
+xrgc ib gcfilt vss rppd w=0.5u l=19u
+xcgc gcfilt vdd vdd vdd sg13_lv_pmos w=100u l=10u ng=10
+
+* pmos mirror outputs
+xm5 m5a gfilt vdd vdd sg13_lv_pmos w=10u l=1u
+xm5c g3 gcfilt m5a vdd sg13_lv_pmos w=3.3u l=0.25u
+xrg3 g3 vss vss rppd w=0.5u l=33u
+xcg3 vss g3 vss vss sg13_lv_nmos w=120u l=10u ng=12
+* 10 ua in 17 kohm holds g3 near 0.17 v; 8 pf of gate to ground filters the fold node
+xm6 m6a gfilt vdd vdd sg13_lv_pmos w=10u l=1u
+xm6c nd gcfilt m6a vdd sg13_lv_pmos w=3.3u l=0.25u
+xm7 m7a gfilt vdd vdd sg13_lv_pmos w=10u l=1u
+xm7c rep gcfilt m7a vdd sg13_lv_pmos w=3.3u l=0.25u
+xm8 vgf gfilt vdd vdd sg13_lv_pmos w=2.4u l=6u ng=12
+* twelve 40 na fingers for the four replica units
+xm8b ndc gfilt vdd vdd sg13_lv_pmos w=0.2u l=6u
+xmdcd ndc ndc vss vss sg13_lv_nmos w=0.2u l=6u
+* one finger of xm8 mirrored into xmdc: the level shift is a fixed share of the replica's vov
+xm9 m9a gfilt vdd vdd sg13_lv_pmos w=10u l=1u
+xm9c g1c gcfilt m9a vdd sg13_lv_pmos w=3.3u l=0.25u
+xm1cr g1c g1c x1c vss sg13_lv_nmos w=10u l=0.25u
+* one finger of xm1c, so the input's drain tracks x1c at every corner
+xrx x1c vss vss rppd w=0.5u l=38u
+xcg1c vss g1c vss vss sg13_lv_nmos w=40u l=10u ng=4
+
+* nmos reference, self-biased cascode
+xm4r na nc vss vss sg13_lv_nmos w=20u l=2u ng=2
+xm4cr nc nd na vss sg13_lv_nmos w=10u l=0.5u
+* 1/50 of xm4 and xm4c
+xrn nd nc vss rppd w=0.5u l=44u
+* 23 kohm: 0.17 v on xm4, which leaves the cascode saturated at the ff_hot baseline
+xcn4 vss nc vss vss sg13_lv_nmos w=120u l=10u ng=12
+* the diode's 5 kohm into 8 pf plus the gate of xm4 puts the 50:1 mirror's noise below 1.5 mhz;
+* a series filter resistor here lets the drain of xm4 pull its gate through cgd
+xcn4c vss nd vss vss sg13_lv_nmos w=100u l=10u ng=10
+
+* start-up
+xm2s p gfilt vdd vdd sg13_lv_pmos w=10u l=1u
+* one finger of xm2: 10 ua while xm2 runs
+xmp p nc vss vss sg13_lv_nmos w=10u l=2u
+* one finger of xm4r, 5 ua: p falls while xm2 is starved
+xmpu st p vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmpd st nc vss vss sg13_lv_nmos w=10u l=2u
+* 5 ua pull-down
+xswf out st in vss sg13_lv_nmos w=2u l=0.13u
+xswg refc st gfilt vss sg13_lv_nmos w=2u l=0.13u
+xswgc ib st gcfilt vss sg13_lv_nmos w=2u l=0.13u
+* shorts rf and the filters until the loop regulates
+
+.ends preamp

@@ -1,0 +1,219 @@
+"""Figures of the channel benches, from what each deck writes in its run folder.
+
+python3 -m opal_strip.post BENCH [FOLDER]   prints "name = value" lines for signoff.
+The folder defaults to $SIGNOFF_DIR. Any file that is missing, short or garbled stops the
+script with an error and no figure.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from opal_strip import measure
+from opal_strip.measure import MeasureError
+
+ELECTRON = 1.602176634e-19
+START_OFF_V = 0.15
+PEAK_WINDOW = 150e-9
+NOISE_BAND = (1e3, 1e9)
+SETTLE_START = 175e-9
+SETTLE_STOP = 1e-6
+STARTUP_TOLERANCE = 0.05
+STARTUP_SETTLED = 0.1
+
+
+def read_hits(folder):
+    """Arrival time and charge of each hit, from the deck's hits.txt (one 'hit TIME CHARGE' a line)."""
+    path = Path(folder) / "hits.txt"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    hits = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 3 or fields[0] != "hit":
+            raise MeasureError(f"{path}: line {number} is not 'hit TIME CHARGE'")
+        try:
+            hits.append((float(fields[1]), float(fields[2])))
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} holds a non-number") from None
+    if not hits:
+        raise MeasureError(f"{path}: no hits")
+    return hits
+
+
+def check_started(vectors, name, after=None):
+    """Every st_* vector must stay low from after on: a start-up branch left on voids the run."""
+    flags = [key for key in vectors if key.startswith("st_")]
+    if not flags:
+        raise MeasureError(f"{name}: no start-up state (st_*) was written")
+    window = slice(None) if after is None else vectors["time"] >= after
+    for key in flags:
+        highest = float(np.max(np.atleast_1d(vectors[key])[window]))
+        if highest > START_OFF_V:
+            raise MeasureError(f"{name}: start-up branch {key} reaches {highest:.3f} V, not off")
+
+
+def tran(folder, name="tran.txt", after=None):
+    vectors = measure.read_wrdata(Path(folder) / name)
+    check_started(vectors, name, after)
+    return vectors
+
+
+def read_state(folder):
+    """Operating-point values that a deck echoes into state.txt, one 'NAME VALUE' a line."""
+    path = Path(folder) / "state.txt"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    state = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 2:
+            raise MeasureError(f"{path}: line {number} is not 'NAME VALUE'")
+        try:
+            state[fields[0]] = float(fields[1])
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} holds a non-number") from None
+    return state
+
+
+def pulses(time, value, hits):
+    """Baseline, peak time and signed amplitude of each hit, each against the baseline before it."""
+    results = []
+    for arrival, charge in hits:
+        base = measure.baseline(time[time > arrival - 500e-9], value[time > arrival - 500e-9], arrival)
+        peak_time, amplitude = measure.find_peak(time, value, base, arrival, arrival + PEAK_WINDOW)
+        results.append((arrival, charge, base, peak_time, amplitude))
+    return results
+
+
+def pulse(folder):
+    vectors = tran(folder)
+    (arrival, charge, _, peak_time, amplitude), = pulses(vectors["time"], vectors["shaper"],
+                                                          read_hits(folder))
+    return [("gain_mv_fc", amplitude / charge * 1e-12), ("peaking_ns", (peak_time - arrival) * 1e9)]
+
+
+def noise(folder):
+    spectrum = measure.read_wrdata(Path(folder) / "noise.txt")
+    vectors = tran(folder)
+    (_, charge, _, _, amplitude), = pulses(vectors["time"], vectors["shaper"], read_hits(folder))
+    per_electron = amplitude / (charge / ELECTRON)
+    enc = measure.enc_electrons(spectrum["frequency"], spectrum["onoise_spectrum"], per_electron,
+                                *NOISE_BAND)
+    return [("enc_e", enc)]
+
+
+def linearity(folder):
+    vectors = tran(folder)
+    results = pulses(vectors["time"], vectors["shaper"], read_hits(folder))
+    charges = [charge for _, charge, _, _, _ in results]
+    amplitudes = [amplitude for _, _, _, _, amplitude in results]
+    return [("inl_pct", measure.inl_pct(charges, amplitudes, max(charges)))]
+
+
+def settling(folder):
+    vectors = tran(folder)
+    time, value = vectors["time"], vectors["shaper"]
+    (arrival, _, base, _, amplitude), = pulses(time, value, read_hits(folder))
+    residual = measure.settling_residual_pct(time, value, base, amplitude, arrival + SETTLE_START,
+                                             arrival + SETTLE_STOP)
+    return [("residual_pct", residual)]
+
+
+def supply(folder):
+    vectors = tran(folder)
+    time = vectors["time"]
+    steps = [arrival for arrival, _ in read_hits(folder)]
+    figures = []
+    for key, name, scale in [("shaper", "shift_mv", 1e3), ("fold", "fold_mv", 1e3),
+                             ("input", "input_uv", 1e6)]:
+        base = measure.baseline(time, vectors[key], steps[0])
+        figures.append((name, measure.shift_max(time, vectors[key], base, steps[0], time[-1]) * scale))
+    return figures
+
+
+def power(folder):
+    vectors = tran(folder)
+    time = vectors["time"]
+    window = time > time[-1] / 2
+    current = -float(np.mean(vectors["supply_current"][window]))
+    volts = float(np.mean(vectors["supply"][window]))
+    if current <= 0:
+        raise MeasureError(f"idle supply current {current:g} A is not positive")
+    return [("power_mw", volts * current * 1e3)]
+
+
+def channel(folder):
+    vectors = tran(folder)
+    results = pulses(vectors["time"], vectors["out"], read_hits(folder))
+    return [("out_gain_mv_fc", amplitude / charge * 1e-12) for _, charge, _, _, amplitude in results]
+
+
+def stability(folder):
+    check_started(read_state(folder), "state.txt")
+    figures = []
+    for path in sorted(Path(folder).glob("loop_*.txt")):
+        vectors = measure.read_wrdata(path)
+        figures.append(("phase_margin_deg",
+                        measure.phase_margin_deg(vectors["frequency"], vectors["loop"])))
+    if not figures:
+        raise MeasureError(f"{folder}: no loop_*.txt files")
+    return figures
+
+
+def startup(folder):
+    idle = tran(folder, "idle.txt")
+    window = idle["time"] > idle["time"][-1] / 2
+    target = float(np.mean(idle["supply_current"][window]))
+    figures = []
+    for name in ["ramp_fast.txt", "ramp_slow.txt"]:
+        ramp = measure.read_wrdata(Path(folder) / name)
+        time, supply_voltage = ramp["time"], ramp["supply"]
+        check_started(ramp, name, after=time[-1] - STARTUP_SETTLED * (time[-1] - time[0]))
+        final = supply_voltage[-1]
+        reached = time[np.argmax(supply_voltage >= 0.9 * final)]
+        settled = measure.settle_time(time, ramp["supply_current"], target, STARTUP_TOLERANCE, reached)
+        figures.append(("start_us", (settled - reached) * 1e6))
+    return figures
+
+
+def levels(folder):
+    vectors = measure.read_wrdata(Path(folder) / "levels.txt")
+    check_started(vectors, "levels.txt")
+    figures = []
+    for key in sorted(vectors):
+        if key.startswith("margin_"):
+            figures.append(("margin_mv", float(np.min(vectors[key])) * 1e3))
+    if not figures:
+        raise MeasureError("levels.txt: no margin_* vectors")
+    return figures
+
+
+BENCHES = {function.__name__: function for function in
+           [pulse, noise, linearity, settling, supply, power, channel, stability, startup, levels]}
+
+
+def main(argv):
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: python3 -m opal_strip.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except MeasureError as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,68 @@
+"""Input-width sweep of the preamplifier at fixed input-branch current.
+
+Runs the noise bench with the input device's width scaled from 0.25 to 4 times the chosen one
+in nine steps and prints enc_excess_pct, the ENC at the chosen width over the sweep's minimum.
+It is a signoff command bench: it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
+$SIGNOFF_DIR. The current does not change with width, because the mirrors set it.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from opal_strip import kit, post
+from opal_strip.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+FACTORS = 2.0 ** np.linspace(-2, 2, 9)
+FINGER_UM = 10.0
+INPUT = re.compile(r"^(xm1 \S+ \S+ \S+ \S+ sg13_lv_nmos) w=([0-9.]+)u (l=\S+) ng=(\d+)", re.M)
+
+
+def scaled(netlist, factor):
+    """The netlist with the input device's fingers scaled by factor; also its new width in um."""
+    found = INPUT.search(netlist)
+    if not found:
+        raise MeasureError("no input device xm1 with w, l and ng in the netlist")
+    fingers = max(1, round(float(found.group(2)) * factor / FINGER_UM))
+    width = fingers * FINGER_UM
+    line = f"{found.group(1)} w={width:g}u {found.group(3)} ng={fingers}"
+    return netlist[:found.start()] + line + netlist[found.end():], width
+
+
+def main():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        print(f"width: {missing} is not set", file=sys.stderr)
+        return 2
+    bench = (ROOT / "benches/noise.sp").read_text().replace("$ROOT", str(ROOT))
+    title, body = bench.split("\n", 1)
+
+    rows = []
+    try:
+        for step, factor in enumerate(FACTORS):
+            cells, width = scaled(netlist, factor)
+            run_folder = folder / f"width_{step}"
+            kit.run(f"{title}\n{header}\n{cells}\n{body}", run_folder)
+            (_, enc), = post.noise(run_folder)
+            rows.append((factor, width, enc))
+    except (MeasureError, kit.KitError) as error:
+        print(f"width: {error}", file=sys.stderr)
+        return 1
+
+    table = "\n".join(f"{factor:.3f} {width:g} {enc:.1f}" for factor, width, enc in rows)
+    (folder / "sweep.txt").write_text("factor width_um enc_e\n" + table + "\n")
+    chosen = rows[len(FACTORS) // 2][2]
+    lowest = min(enc for _, _, enc in rows)
+    print(f"enc_excess_pct = {(chosen / lowest - 1) * 100:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
