@@ -12,6 +12,7 @@ xmpco vcn vcp po vdd sg13_lv_pmos w=48u l=2u ng=6
 xrn2 vca2 vca vss rppd w=1u l=95u
 xrn vca vna vss rppd w=1u l=140u
 xmna vna vna vss vss sg13_lv_nmos w=8u l=4u
+xmleak vna vss vss vss sg13_lv_nmos w=16u l=1u
 xmncb2 vbp vca2 nb2 vss sg13_lv_nmos w=24u l=2u ng=3
 xmncb nb2 vca nb vss sg13_lv_nmos w=24u l=2u ng=3
 xmnb nb vna ns vss sg13_lv_nmos w=8u l=4u m=4

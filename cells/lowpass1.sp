@@ -2,11 +2,11 @@
 
 * network
 * rd 18.5k: (rd + 4k) x cpz = 11.25 ns, trimmed 2 % below 11.5 ns to centre the peaking time over corners
-xrd in sum vss rppd w=0.5u l=27.5u
+xrd in sum vss rppd w=0.5u l=28.9u
 * r1 35k, stage gain r1 / (rd + 4k) = 1.56
 xr1 out sum vss rppd w=0.5u l=68.65u
 * c1 326 ff, r1 c1 = 11.4 ns
-xc1 out sum cap_cmim w=12.8u l=12.8u
+xc1 out sum cap_cmim w=13.11u l=13.11u
 cwire_sum sum vss 5f
 cwire_out out vss 5f
 

@@ -4,9 +4,9 @@
 * r2 18k, stage gain r3 / r2 = 5.2
 xr2 in sum vss rppd w=0.5u l=35.17u
 * r3 93.3k sets the peak to 2.10 v/v at tt with the loop-gain loss included
-xr3 out sum vss rppd w=0.5u l=245u
+xr3 out sum vss rppd w=0.5u l=220u
 * c3 121 ff, r3 c3 = 11.26 ns, within 1.5 % of the other two time constants
-xc3 out sum cap_cmim w=6.72u l=6.72u
+xc3 out sum cap_cmim w=7.28u l=7.28u
 cwire_sum sum vss 5f
 cwire_out out vss 5f
 

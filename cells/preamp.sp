@@ -61,10 +61,11 @@ xrc refc ib vss rppd w=0.5u l=48u
 
 * gate filters to vdd
 xrg refc gfilt vss rppd w=0.5u l=192u
-xcg gfilt vdd vdd vdd sg13_lv_pmos w=120u l=10u ng=12
+xcg vdd gfilt vdd vdd sg13_lv_pmos w=120u l=10u ng=12
 * 100 kohm into 10 pf plus the 11 pf gate of xm2: 80 khz holds vsg through a supply step
-xrgc ib gcfilt vss rppd w=0.5u l=19u
-xcgc gcfilt vdd vdd vdd sg13_lv_pmos w=100u l=10u ng=10
+xrgc ib gcfilt vss rppd w=0.5u l=192u
+xcgc vdd gcfilt vdd vdd sg13_lv_pmos w=200u l=10u ng=20
+* 100 kohm into 20 pf: the cascode gate must follow a supply step, or the source's vsd moves and its gds injects
 
 * pmos mirror outputs
 xm5 m5a gfilt vdd vdd sg13_lv_pmos w=10u l=1u
