@@ -38,8 +38,9 @@ xrpz1 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
 xrpz2 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
 xrpz3 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
 xrpz4 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
-xrpz5 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
-* five cf and rf units: rpz cpz equals rf cf by construction
+* five cf units but four rf units: the preamplifier decays about 25 % slower than rf cf, because
+* rf's gate-channel capacitance and the output's finite loop gain add to cf, so the zero is set
+* 25 % longer to cancel the measured tail (0.7 % of the peak 175 ns after 16 fc at tt)
 
 * rf gate replica
 xmrep rep rep vss vss sg13_lv_nmos w=10u l=0.5u
