@@ -23,3 +23,6 @@ signoff: setup
 
 clean:
 	rm -rf build spec .pytest_cache
+
+crossings: setup
+	$(PYTHON) -m opal_strip.crossings

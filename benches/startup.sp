@@ -6,12 +6,12 @@ vdrive drive 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) vsupply#branch v(xchan.xpre.st) v(xchan.xbias.st)
+save v(vdd) vsupply#branch v(xchan.xpre.st) v(xchan.xbias.st) v(xchan.xbias.vca2)
 tran 5n 10u 0 20n
 let supply = v(vdd)
 let supply_current = vsupply#branch
 let st_pre = v(xchan.xpre.st)
-let st_bias = v(xchan.xbias.st)
+let st_bias = v(xchan.xbias.st) - v(xchan.xbias.vca2)
 wrdata idle.txt supply supply_current st_pre st_bias
 
 alterparam vstart=0
@@ -20,7 +20,7 @@ tran 5n 30u 0 10n uic
 let supply = v(vdd)
 let supply_current = vsupply#branch
 let st_pre = v(xchan.xpre.st)
-let st_bias = v(xchan.xbias.st)
+let st_bias = v(xchan.xbias.st) - v(xchan.xbias.vca2)
 wrdata ramp_fast.txt supply supply_current st_pre st_bias
 
 alterparam ramp=1m
@@ -29,7 +29,7 @@ tran 50n 1.03m 0 50n uic
 let supply = v(vdd)
 let supply_current = vsupply#branch
 let st_pre = v(xchan.xpre.st)
-let st_bias = v(xchan.xbias.st)
+let st_bias = v(xchan.xbias.st) - v(xchan.xbias.vca2)
 wrdata ramp_slow.txt supply supply_current st_pre st_bias
 .endc
 .end

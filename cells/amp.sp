@@ -18,7 +18,7 @@ xcf vss nfilt vss vss sg13_lv_nmos w=10u l=10u m=8
 
 * input stage
 * 40 ua at 1 ua/um, l=0.5u like the preamplifier input: gm/id 21.7, ft 2.2 ghz (table); 10u fingers as in the table
-xm1 mirror gate vss vss sg13_lv_nmos w=40u l=0.5u ng=4
+xm1 mirror gate vss vss sg13_lv_nmos w=24u l=0.5u ng=3
 * 13 ua/um at l=0.25u, gm/id 6 (table 5 to 10): low gm keeps the mirror noise down, small cgg keeps its pole near 0.9 ghz
 xm3 mirror mirror vdd vdd sg13_lv_pmos w=3u l=0.25u
 * 1:1 with xm3

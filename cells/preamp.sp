@@ -1,8 +1,8 @@
 .subckt preamp vdd vss in gate out pz ib
 
 * input device
-xm1 src1 gate vss vss sg13_lv_nmos w=2000u l=0.5u ng=200
-* gm/id 21 at l=0.5u (table): 1 ua/um, gm 42 ms; cgg 3.5 pf against 10 pf of strip (width sweep sets w)
+xm1 src1 gate vss vss sg13_lv_nmos w=1400u l=0.5u ng=140
+* gm/id 20 at l=0.5u (table): 1.4 ua/um, gm 40 ms; cgg 2.4 pf against 10 pf of strip, at the width sweep's minimum
 xm1c fold g1c src1 vss sg13_lv_nmos w=800u l=0.25u ng=80
 * gm/id 20 at l=0.25u (table): 2.2 ua/um; lifts the fold node's resistance and hides the input's drain
 
@@ -43,8 +43,8 @@ xrpz4 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
 * 25 % longer to cancel the measured tail (0.7 % of the peak 175 ns after 16 fc at tt)
 
 * rf gate replica
-xmrep rep rep vss vss sg13_lv_nmos w=10u l=0.5u
-* 10 ua in 10 um: the input device's density, so rep sits at the input level
+xmrep rep rep vss vss sg13_lv_nmos w=7u l=0.5u
+* 10 ua in 7 um: the input device's density, so rep sits at the input level
 xrfr1 vgf vgf rep vss sg13_lv_nmos w=0.15u l=40u
 xrfr2 vgf vgf rep vss sg13_lv_nmos w=0.15u l=40u
 xrfr3 vgf vgf rep vss sg13_lv_nmos w=0.15u l=40u
@@ -83,11 +83,12 @@ xm8 vgf gfilt vdd vdd sg13_lv_pmos w=2.4u l=6u ng=12
 xm8b ndc gfilt vdd vdd sg13_lv_pmos w=0.2u l=6u
 xmdcd ndc ndc vss vss sg13_lv_nmos w=0.2u l=6u
 * one finger of xm8 mirrored into xmdc: the level shift is a fixed share of the replica's vov
-xm9 m9a gfilt vdd vdd sg13_lv_pmos w=10u l=1u
-xm9c g1c gcfilt m9a vdd sg13_lv_pmos w=3.3u l=0.25u
-xm1cr g1c g1c x1c vss sg13_lv_nmos w=10u l=0.25u
-* one finger of xm1c, so the input's drain tracks x1c at every corner
-xrx x1c vss vss rppd w=0.5u l=38u
+xm9 m9a gfilt vdd vdd sg13_lv_pmos w=100u l=1u ng=10
+xm9c g1c gcfilt m9a vdd sg13_lv_pmos w=33u l=0.25u ng=10
+xm1cr g1c g1c x1c vss sg13_lv_nmos w=100u l=0.25u ng=10
+* ten fingers of xm1c at 100 ua, so the input's drain tracks x1c at every corner; the low
+* impedance at g1c keeps the signal on the fold node from leaving a slow tail through cgd
+xrx x1c vss vss rppd w=2u l=15.2u
 xcg1c vss g1c vss vss sg13_lv_nmos w=40u l=10u ng=4
 
 * nmos reference, self-biased cascode

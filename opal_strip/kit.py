@@ -16,6 +16,17 @@ CORNERS = {
     "ff_hot": ("ff", "bcs", 1.32, 85),
 }
 
+# crossings that the specification's ranges allow, run outside signoff
+CROSSINGS = {
+    "ss_bcs_cold": ("ss", "bcs", 1.08, -20),
+    "ss_bcs_hot": ("ss", "bcs", 1.08, 85),
+    "ff_wcs_cold": ("ff", "wcs", 1.32, -20),
+    "ff_wcs_hot": ("ff", "wcs", 1.32, 85),
+    "ff_hot_low": ("ff", "bcs", 1.08, 85),
+    "sf": ("sf", "typ", 1.2, 27),
+    "fs": ("fs", "typ", 1.2, 27),
+}
+
 
 class KitError(RuntimeError):
     pass
@@ -33,7 +44,7 @@ def kit_root():
 
 def header(corner="tt"):
     """Model and temperature lines for one corner, as a deck's first lines."""
-    process, passive, vdd, temp = CORNERS[corner]
+    process, passive, vdd, temp = {**CORNERS, **CROSSINGS}[corner]
     models = kit_root() / MODELS
     lines = [
         f".lib {models}/cornerMOSlv.lib mos_{process}",

@@ -15,7 +15,9 @@ from opal_strip import measure
 from opal_strip.measure import MeasureError
 
 ELECTRON = 1.602176634e-19
-START_OFF_V = 0.15
+# each start-up branch is off below its level: the preamplifier's st node, and the gate-source
+# voltage of the bias generator's start-up device
+START_OFF_V = {"st_pre": 0.15, "st_pre_b": 0.15, "st_bias": 0.2}
 PEAK_WINDOW = 150e-9
 NOISE_BAND = (1e3, 1e9)
 SETTLE_START = 175e-9
@@ -52,8 +54,10 @@ def check_started(vectors, name, after=None):
         raise MeasureError(f"{name}: no start-up state (st_*) was written")
     window = slice(None) if after is None else vectors["time"] >= after
     for key in flags:
+        if key not in START_OFF_V:
+            raise MeasureError(f"{name}: no off level is known for {key}")
         highest = float(np.max(np.atleast_1d(vectors[key])[window]))
-        if highest > START_OFF_V:
+        if highest > START_OFF_V[key]:
             raise MeasureError(f"{name}: start-up branch {key} reaches {highest:.3f} V, not off")
 
 
