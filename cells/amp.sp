@@ -4,7 +4,7 @@
 * 10 ua at gm/id 15, l=0.5u (table 0.923 ua/um); 5.4u fingers shared by every pmos mirror
 xmb ib ib vdd vdd sg13_lv_pmos w=10.8u l=0.5u ng=2
 * 500k with 8 pf (40 khz) keeps the mirror gates quiet, because out couples into ib through cgd of xm7
-xrp ib pgate vss rppd w=0.5u l=984.4u
+xrp ib pgate vss rppd w=0.5u l=197u
 * gate-oxide filter capacitor, 8 pf inverted at vsg 0.45 v
 xcp vdd pgate vdd vdd sg13_lv_pmos w=10u l=10u m=8
 * 5 ua, one finger of xmb
@@ -12,7 +12,7 @@ xmbn nbias pgate vdd vdd sg13_lv_pmos w=5.4u l=0.5u
 * 5 ua/um at l=1u, gm/id 10 (table): vgs near the level of node high, so xm5 copies at matched vds
 xmn nbias nbias vss vss sg13_lv_nmos w=1u l=1u
 * 500k with xcf, 40 khz
-xrf nbias nfilt vss rppd w=0.5u l=984.4u
+xrf nbias nfilt vss rppd w=0.5u l=197u
 * gate-oxide filter capacitor, 8 pf at vgs 0.38 v
 xcf vss nfilt vss vss sg13_lv_nmos w=10u l=10u m=8
 

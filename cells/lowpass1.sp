@@ -16,7 +16,7 @@ xmbn nbias ib vdd vdd sg13_lv_pmos w=5.4u l=0.5u
 * 0.25 ua/um at l=2u, gm/id 21 (table): vdsat 0.12 v, saturated at sum down to 0.17 v (ff_hot)
 xmn nbias nbias vss vss sg13_lv_nmos w=1u l=2u m=20
 * the sink noise reaches out2 without the cr, so the gate is filtered below 25 khz
-xrf nbias nfilt vss rppd w=0.5u l=984.4u
+xrf nbias nfilt vss rppd w=0.5u l=197u
 * gate-oxide filter capacitor, about 13 pf at vgs 0.24 v
 xcf vss nfilt vss vss sg13_lv_nmos w=10u l=10u m=16
 * 3.7 ua through r1 puts out 0.13 v above sum

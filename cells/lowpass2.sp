@@ -16,7 +16,7 @@ xmbn nbias ib vdd vdd sg13_lv_pmos w=5.4u l=0.5u
 * 0.25 ua/um at l=2u, gm/id 21 (table), the same unit as in lowpass1 so both sinks track
 xmn nbias nbias vss vss sg13_lv_nmos w=1u l=2u m=20
 * the sink noise reaches out without the cr, so the gate is filtered below 25 khz
-xrf nbias nfilt vss rppd w=0.5u l=984.4u
+xrf nbias nfilt vss rppd w=0.5u l=197u
 * gate-oxide filter capacitor, about 13 pf at vgs 0.24 v
 xcf vss nfilt vss vss sg13_lv_nmos w=10u l=10u m=16
 * 34 units, 9 ua: the 7.2 ua that r2 brings from out1 plus 1.8 ua through r3, out about 0.17 v above sum

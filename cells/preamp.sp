@@ -15,8 +15,8 @@ xm2c fold gcfilt src vdd sg13_lv_pmos w=830u l=0.25u ng=83
 * folded cascode in its own n-well
 xm3 out g3 fold fold sg13_lv_pmos w=400u l=0.25u ng=40
 * gm/id 15 at l=0.25u (table): 1.3 ua/um, gm 7.5 ms; low vsg keeps the fold node down at ss_cold
-xm3s st g3 fold fold sg13_lv_pmos w=2u l=2u
-* start-up sense: under 1 ua against the 5 ua pull-down unless the fold node is high
+xm3s st g3 fold fold sg13_lv_pmos w=1u l=2u
+* start-up sense: about 0.3 ua against the 2 ua pull-down, but several ua while the fold node is high
 
 * output sink, cascoded
 xm4 snk nc vss vss sg13_lv_nmos w=1000u l=2u ng=100
@@ -62,11 +62,12 @@ xrc refc ib vss rppd w=0.5u l=48u
 
 * gate filters to vdd
 xrg refc gfilt vss rppd w=0.5u l=192u
-xcg vdd gfilt vdd vdd sg13_lv_pmos w=120u l=10u ng=12
-* 100 kohm into 10 pf plus the 11 pf gate of xm2: 80 khz holds vsg through a supply step
-xrgc ib gcfilt vss rppd w=0.5u l=192u
+* 100 kohm into the 18 pf gate of xm2: 90 khz holds vsg through a supply step and keeps the
+* 250:1 mirror's noise out of the shaper's band (33 kohm gave 1300 e at tt)
+xrgc ib gcfilt vss rppd w=0.5u l=19u
 xcgc vdd gcfilt vdd vdd sg13_lv_pmos w=200u l=10u ng=20
-* 100 kohm into 20 pf: the cascode gate must follow a supply step, or the source's vsd moves and its gds injects
+* 10 kohm into 20 pf to vdd: the cascode gate follows a supply step, or the source's vsd moves
+* and its gds injects; its noise hardly reaches the drain, so the filter can be fast
 
 * pmos mirror outputs
 xm5 m5a gfilt vdd vdd sg13_lv_pmos w=10u l=1u
@@ -83,13 +84,18 @@ xm8 vgf gfilt vdd vdd sg13_lv_pmos w=2.4u l=6u ng=12
 xm8b ndc gfilt vdd vdd sg13_lv_pmos w=0.2u l=6u
 xmdcd ndc ndc vss vss sg13_lv_nmos w=0.2u l=6u
 * one finger of xm8 mirrored into xmdc: the level shift is a fixed share of the replica's vov
-xm9 m9a gfilt vdd vdd sg13_lv_pmos w=100u l=1u ng=10
-xm9c g1c gcfilt m9a vdd sg13_lv_pmos w=33u l=0.25u ng=10
-xm1cr g1c g1c x1c vss sg13_lv_nmos w=100u l=0.25u ng=10
-* ten fingers of xm1c at 100 ua, so the input's drain tracks x1c at every corner; the low
-* impedance at g1c keeps the signal on the fold node from leaving a slow tail through cgd
+* input cascode gate
+xm9 m9a refc vdd vdd sg13_lv_pmos w=100u l=1u ng=10
+xm9c g1cr ib m9a vdd sg13_lv_pmos w=33u l=0.25u ng=10
+* unfiltered: the input cascode must be on before the filtered source is, or the start-up
+* switch charges the input far past its operating point while the input device cannot pull
+xm1cr g1cr g1cr x1c vss sg13_lv_nmos w=100u l=0.25u ng=10
+* ten fingers of xm1c at 100 ua, so the input's drain tracks x1c at every corner
 xrx x1c vss vss rppd w=2u l=15.2u
-xcg1c vss g1c vss vss sg13_lv_nmos w=40u l=10u ng=4
+xrg1c g1cr g1c vss rppd w=0.5u l=38u
+xcg1c vss g1c vss vss sg13_lv_nmos w=200u l=10u ng=20
+* 20 kohm into 25 pf: the input's gds turns cascode gate noise into input-branch current, and
+* the large capacitor keeps the fold node's swing from leaving a slow tail through cgd
 
 * nmos reference, self-biased cascode
 xm4r na nc vss vss sg13_lv_nmos w=20u l=2u ng=2
@@ -103,16 +109,32 @@ xcn4 vss nc vss vss sg13_lv_nmos w=120u l=10u ng=12
 xcn4c vss nd vss vss sg13_lv_nmos w=100u l=10u ng=10
 
 * start-up
-xm2s p gfilt vdd vdd sg13_lv_pmos w=10u l=1u
-* one finger of xm2: 10 ua while xm2 runs
-xmp p nc vss vss sg13_lv_nmos w=10u l=2u
-* one finger of xm4r, 5 ua: p falls while xm2 is starved
-xmpu st p vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmpd st nc vss vss sg13_lv_nmos w=10u l=2u
-* 5 ua pull-down
+xm2s ps gfilt vdd vdd sg13_lv_pmos w=10u l=1u
+xm2sc p gcfilt ps vdd sg13_lv_pmos w=3.3u l=0.25u
+* one finger of xm2 with its cascode: 10 ua once both filtered gates have settled
+xmp pc ns vss vss sg13_lv_nmos w=150u l=2u ng=15
+xmpc p g1cr pc vss sg13_lv_nmos w=10u l=0.5u
+* cascoded, since the comparator must resolve 10 % against an nmos early voltage of 2 v
+* 15 of the 20 fingers of xmns, 7.5 ua: p stays low until the filtered source reaches 75 %
+xmpus pus refc vdd vdd sg13_lv_pmos w=10u l=1u
+xm10 m10a refc vdd vdd sg13_lv_pmos w=10u l=1u
+xm10c ns ib m10a vdd sg13_lv_pmos w=3.3u l=0.25u
+xmns ns ns vss vss sg13_lv_nmos w=200u l=2u ng=20
+* unfiltered copy of the nmos reference for the start-up comparators, which must work
+* while the filtered mirrors are still settling
+xmpu st p pus vdd sg13_lv_pmos w=1u l=0.13u
+* the pull-up draws on the reference, so st cannot rise before the bias runs
+xmpd0 st vdd vss vss sg13_lv_nmos w=0.15u l=20u
+* holds st low while nothing is biased
+xmpd st ns vss vss sg13_lv_nmos w=40u l=2u ng=4
+* 2 ua pull-down
 xswf out st in vss sg13_lv_nmos w=2u l=0.13u
-xswg refc st gfilt vss sg13_lv_nmos w=2u l=0.13u
-xswgc ib st gcfilt vss sg13_lv_nmos w=2u l=0.13u
+xinvp stb st vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xinvn stb st vss vss sg13_lv_nmos w=0.5u l=0.13u
+xswg gfilt stb refc vdd sg13_lv_pmos w=4u l=0.13u
+xswgc gcfilt stb ib vdd sg13_lv_pmos w=4u l=0.13u
+* the filter switches are pmos, because the gates they short sit near vdd while the
+* reference starts
 * shorts rf and the filters until the loop regulates
 
 .ends preamp
