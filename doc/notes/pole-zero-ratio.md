@@ -1,0 +1,9 @@
+# Pole-zero tail of 3 % with five Rpz units
+
+With five Rpz units against five Cpz units the 16 fC pulse was 3.2 % of its peak 175 ns after the
+charge at tt, with a positive tail, and a sixth unit made it worse. The preamplifier decays more
+slowly than Rf Cf, because the gate-channel capacitance of the long Rf device and the finite loop
+gain add to Cf.
+
+Fix: four Rpz units against five Cpz units make the zero 25 % longer. The residual is 0.5 % at tt
+and 1.1 % at ss_hot once the input cascode's gate was also made stiff.
