@@ -40,7 +40,7 @@ xrpz3 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
 xrpz4 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
 * five cf units but four rf units: the preamplifier decays about 25 % slower than rf cf, because
 * rf's gate-channel capacitance and the output's finite loop gain add to cf, so the zero is set
-* 25 % longer to cancel the measured tail (0.7 % of the peak 175 ns after 16 fc at tt)
+* 25 % longer to cancel the measured tail (0.4 % of the peak 175 ns after 16 fc at tt)
 
 * rf gate replica
 xmrep rep rep vss vss sg13_lv_nmos w=7u l=0.5u
@@ -84,6 +84,7 @@ xm8 vgf gfilt vdd vdd sg13_lv_pmos w=2.4u l=6u ng=12
 xm8b ndc gfilt vdd vdd sg13_lv_pmos w=0.2u l=6u
 xmdcd ndc ndc vss vss sg13_lv_nmos w=0.2u l=6u
 * one finger of xm8 mirrored into xmdc: the level shift is a fixed share of the replica's vov
+
 * input cascode gate
 xm9 m9a refc vdd vdd sg13_lv_pmos w=100u l=1u ng=10
 xm9c g1cr ib m9a vdd sg13_lv_pmos w=33u l=0.25u ng=10
@@ -114,8 +115,8 @@ xm2sc p gcfilt ps vdd sg13_lv_pmos w=3.3u l=0.25u
 * one finger of xm2 with its cascode: 10 ua once both filtered gates have settled
 xmp pc ns vss vss sg13_lv_nmos w=150u l=2u ng=15
 xmpc p g1cr pc vss sg13_lv_nmos w=10u l=0.5u
-* cascoded, since the comparator must resolve 10 % against an nmos early voltage of 2 v
-* 15 of the 20 fingers of xmns, 7.5 ua: p stays low until the filtered source reaches 75 %
+* 15 of the 20 fingers of xmns, 7.5 ua: p stays low until the filtered source reaches 75 %;
+* cascoded, because the nmos early voltage of about 2 v would move that threshold by 10 %
 xmpus pus refc vdd vdd sg13_lv_pmos w=10u l=1u
 xm10 m10a refc vdd vdd sg13_lv_pmos w=10u l=1u
 xm10c ns ib m10a vdd sg13_lv_pmos w=3.3u l=0.25u
@@ -128,6 +129,7 @@ xmpd0 st vdd vss vss sg13_lv_nmos w=0.15u l=20u
 * holds st low while nothing is biased
 xmpd st ns vss vss sg13_lv_nmos w=40u l=2u ng=4
 * 2 ua pull-down
+* switches that short rf and the filters until the loop regulates
 xswf out st in vss sg13_lv_nmos w=2u l=0.13u
 xinvp stb st vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xinvn stb st vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -135,6 +137,5 @@ xswg gfilt stb refc vdd sg13_lv_pmos w=4u l=0.13u
 xswgc gcfilt stb ib vdd sg13_lv_pmos w=4u l=0.13u
 * the filter switches are pmos, because the gates they short sit near vdd while the
 * reference starts
-* shorts rf and the filters until the loop regulates
 
 .ends preamp
