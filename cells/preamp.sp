@@ -57,8 +57,8 @@ xmdc in ndc vss vss sg13_lv_nmos w=0.2u l=6u
 xm2r refa refc vdd vdd sg13_lv_pmos w=10u l=1u
 xm2cr refc ib refa vdd sg13_lv_pmos w=3.3u l=0.25u
 * 1/250 of xm2 in the same 10 um fingers, since narrow-width effects dominate the ratio
-xrc refc ib vss rppd w=0.5u l=48u
-* 25 kohm: 0.22 v across xm2r
+xrc refc ib vss rppd w=0.5u l=38u
+* 20 kohm: 0.2 v across xm2r, and the reference sink keeps its compliance at ss_hot
 
 * gate filters to vdd
 xrg refc gfilt vss rppd w=0.5u l=192u
