@@ -67,8 +67,9 @@ First review
    * - R8
      - The start-up row could not fail on a generator that never starts.
      - serious
-     - start_us is printed only when the supply current settles within 5 % of the current of a
-       run started in the operating state, with every start-up branch off.
+     - start_us is the time until the supply current settles within 5 % of the current of a
+       run started in the operating state, with every start-up branch off. A run that never gets
+       there prints its length after 90 % of the supply as a lower bound, which fails the row.
      - startup bench with both ramps; the planted fault that removes the bias start-up device
    * - R9
      - The noise budget left out the shaper resistors, so a preamplifier-only model would read

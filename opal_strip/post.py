@@ -177,10 +177,17 @@ def startup(folder):
     for name in ["ramp_fast.txt", "ramp_slow.txt"]:
         ramp = measure.read_wrdata(Path(folder) / name)
         time, supply_voltage = ramp["time"], ramp["supply"]
-        check_started(ramp, name, after=time[-1] - STARTUP_SETTLED * (time[-1] - time[0]))
         final = supply_voltage[-1]
         reached = time[np.argmax(supply_voltage >= 0.9 * final)]
-        settled = measure.settle_time(time, ramp["supply_current"], target, STARTUP_TOLERANCE, reached)
+        # a channel that never reaches its idle current with every start-up branch off gets the
+        # run's length after 90 % as a lower bound, which fails the row, so no false pass is printed
+        try:
+            check_started(ramp, name, after=time[-1] - STARTUP_SETTLED * (time[-1] - time[0]))
+            settled = measure.settle_time(time, ramp["supply_current"], target, STARTUP_TOLERANCE,
+                                          reached)
+        except MeasureError as error:
+            print(f"startup: {error}; printing the run after 90 % as a lower bound", file=sys.stderr)
+            settled = time[-1]
         figures.append(("start_us", (settled - reached) * 1e6))
     return figures
 

@@ -76,3 +76,33 @@ def test_unknown_startup_flag_fails():
 def test_main_exits_nonzero_without_figures(tmp_path, capsys):
     assert post.main(["pulse", str(tmp_path)]) == 1
     assert "=" not in capsys.readouterr().out
+
+
+def write_ramp(folder, name, current, branch):
+    time = np.linspace(0, 30e-6, 301)
+    supply = np.clip(time / 1e-6, 0, 1) * 1.2
+    columns = {"supply": supply, "supply_current": current(time), "st_pre": branch(time),
+               "st_bias": np.zeros_like(time)}
+    names = ["time"] + list(columns)
+    rows = np.column_stack([time] + [columns[key] for key in columns])
+    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    (folder / name).write_text("\n".join(lines) + "\n")
+
+
+def test_startup_time_and_dead_channel(tmp_path):
+    idle = -3e-3
+    write_ramp(tmp_path, "idle.txt", lambda t: np.full_like(t, idle), np.zeros_like)
+    write_ramp(tmp_path, "ramp_fast.txt", lambda t: idle * (1 - np.exp(-t / 2e-6)), np.zeros_like)
+    write_ramp(tmp_path, "ramp_slow.txt", lambda t: np.full_like(t, idle * 1e-3), np.zeros_like)
+    fast, dead = [value for _, value in post.startup(tmp_path)]
+    reached = 0.9e-6
+    assert fast == pytest.approx((2e-6 * np.log(20) - reached) * 1e6, abs=0.15)
+    assert dead == pytest.approx(30 - 0.9, abs=0.15)
+
+
+def test_startup_branch_left_on_is_no_pass(tmp_path):
+    idle = -3e-3
+    write_ramp(tmp_path, "idle.txt", lambda t: np.full_like(t, idle), np.zeros_like)
+    for name in ["ramp_fast.txt", "ramp_slow.txt"]:
+        write_ramp(tmp_path, name, lambda t: np.full_like(t, idle), lambda t: np.full_like(t, 0.5))
+    assert all(value > 10 for _, value in post.startup(tmp_path))
