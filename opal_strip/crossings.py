@@ -9,17 +9,13 @@ from pathlib import Path
 
 from opal_strip import kit, post
 
-ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["bias", "preamp", "amp", "follower"]
-
 
 def main(argv):
-    folder = Path(argv[0]) if argv else ROOT / "build" / "crossings"
-    cells = "".join((ROOT / "cells" / f"{name}.sp").read_text() for name in LEAVES)
-    title, body = (ROOT / "benches/pulse.sp").read_text().split("\n", 1)
+    folder = Path(argv[0]) if argv else kit.ROOT / "build" / "crossings"
+    cells = kit.leaf_cells()
     for corner in kit.CROSSINGS:
         run_folder = folder / corner
-        kit.run(f"{title}\n{kit.header(corner)}\n{cells}\n{body}", run_folder)
+        kit.run(kit.bench_deck("pulse.sp", kit.header(corner), cells), run_folder)
         figures = ", ".join(f"{name} = {value:.4g}" for name, value in post.pulse(run_folder))
         print(f"{corner}: {figures}")
     return 0

@@ -28,8 +28,23 @@ CROSSINGS = {
 }
 
 
+ROOT = Path(__file__).resolve().parent.parent
+LEAVES = ["bias", "preamp", "amp", "follower"]
+
+
 class KitError(RuntimeError):
     pass
+
+
+def leaf_cells():
+    """The leaf blocks' netlists, as signoff lists them, for decks run outside signoff."""
+    return "".join((ROOT / "cells" / f"{name}.sp").read_text() for name in LEAVES)
+
+
+def bench_deck(bench, header, cells):
+    """A bench deck of benches/ with the model lines and cells put after its title line."""
+    title, body = (ROOT / "benches" / bench).read_text().split("\n", 1)
+    return f"{title}\n{header}\n{cells}\n{body}"
 
 
 def kit_root():
@@ -66,7 +81,7 @@ def run(deck, folder, timeout=600):
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     (folder / "run.sp").write_text(deck)
     # benches include their frame through $ROOT, as signoff runs them
-    environment = dict(os.environ, ROOT=str(Path(__file__).resolve().parent.parent))
+    environment = dict(os.environ, ROOT=str(ROOT))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
                           text=True, timeout=timeout, env=environment)
     log = done.stdout + done.stderr

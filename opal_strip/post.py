@@ -26,25 +26,33 @@ STARTUP_TOLERANCE = 0.05
 STARTUP_SETTLED = 0.1
 
 
-def read_hits(folder):
-    """Arrival time and charge of each hit, from the deck's hits.txt (one 'hit TIME CHARGE' a line)."""
-    path = Path(folder) / "hits.txt"
+def _records(path, form, width):
+    """Lines of a small text file that a deck echoes, each with width fields; numbers after the first."""
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
-    hits = []
+    records = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 3 or fields[0] != "hit":
-            raise MeasureError(f"{path}: line {number} is not 'hit TIME CHARGE'")
+        if len(fields) != width:
+            raise MeasureError(f"{path}: line {number} is not '{form}'")
         try:
-            hits.append((float(fields[1]), float(fields[2])))
+            records.append((fields[0], [float(field) for field in fields[1:]]))
         except ValueError:
             raise MeasureError(f"{path}: line {number} holds a non-number") from None
-    if not hits:
-        raise MeasureError(f"{path}: no hits")
-    return hits
+    if not records:
+        raise MeasureError(f"{path}: no records")
+    return records
+
+
+def read_hits(folder):
+    """Arrival time and charge of each hit, from the deck's hits.txt (one 'hit TIME CHARGE' a line)."""
+    path = Path(folder) / "hits.txt"
+    records = _records(path, "hit TIME CHARGE", 3)
+    if any(key != "hit" for key, _ in records):
+        raise MeasureError(f"{path}: a line is not 'hit TIME CHARGE'")
+    return [tuple(values) for _, values in records]
 
 
 def check_started(vectors, name, after=None):
@@ -61,27 +69,16 @@ def check_started(vectors, name, after=None):
             raise MeasureError(f"{name}: start-up branch {key} reaches {highest:.3f} V, not off")
 
 
-def tran(folder, name="tran.txt", after=None):
+def tran(folder, name="tran.txt"):
     vectors = measure.read_wrdata(Path(folder) / name)
-    check_started(vectors, name, after)
+    check_started(vectors, name)
     return vectors
 
 
 def read_state(folder):
     """Operating-point values that a deck echoes into state.txt, one 'NAME VALUE' a line."""
-    path = Path(folder) / "state.txt"
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    state = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if len(fields) != 2:
-            raise MeasureError(f"{path}: line {number} is not 'NAME VALUE'")
-        try:
-            state[fields[0]] = float(fields[1])
-        except ValueError:
-            raise MeasureError(f"{path}: line {number} holds a non-number") from None
-    return state
+    records = _records(Path(folder) / "state.txt", "NAME VALUE", 2)
+    return {key: values[0] for key, values in records}
 
 
 def pulses(time, value, hits):

@@ -16,7 +16,6 @@ import numpy as np
 from opal_strip import kit, post
 from opal_strip.measure import MeasureError
 
-ROOT = Path(__file__).resolve().parent.parent
 FACTORS = 2.0 ** np.linspace(-2, 2, 9)
 FINGER_UM = 10.0
 INPUT = re.compile(r"^(xm1 \S+ \S+ \S+ \S+ sg13_lv_nmos) w=([0-9.]+)u (l=\S+) ng=(\d+)", re.M)
@@ -41,15 +40,12 @@ def main():
     except KeyError as missing:
         print(f"width: {missing} is not set", file=sys.stderr)
         return 2
-    bench = (ROOT / "benches/noise.sp").read_text().replace("$ROOT", str(ROOT))
-    title, body = bench.split("\n", 1)
-
     rows = []
     try:
         for step, factor in enumerate(FACTORS):
             cells, width = scaled(netlist, factor)
             run_folder = folder / f"width_{step}"
-            kit.run(f"{title}\n{header}\n{cells}\n{body}", run_folder)
+            kit.run(kit.bench_deck("noise.sp", header, cells), run_folder)
             (_, enc), = post.noise(run_folder)
             rows.append((factor, width, enc))
     except (MeasureError, kit.KitError) as error:
