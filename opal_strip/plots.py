@@ -13,15 +13,13 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from opal_strip import measure, post
-
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+from opal_strip import kit, measure, post
 
 
 def main(argv):
     run = Path(argv[0]) if argv else Path("build/signoff/opal_strip")
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for corner in CORNERS:
+    for corner in kit.CORNERS:
         folder = run / "spec" / "pulse" / corner
         vectors = measure.read_wrdata(folder / "tran.txt")
         (arrival, _), = post.read_hits(folder)
@@ -38,7 +36,7 @@ def main(argv):
     figure.savefig("doc/pulse.png")
 
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for corner in CORNERS:
+    for corner in kit.CORNERS:
         spectrum = measure.read_wrdata(run / "spec" / "noise" / corner / "noise.txt")
         axis.loglog(spectrum["frequency"], spectrum["onoise_spectrum"] * 1e9, label=corner)
     axis.set_xlabel("frequency (Hz)")

@@ -85,7 +85,8 @@ def pulses(time, value, hits):
     """Baseline, peak time and signed amplitude of each hit, each against the baseline before it."""
     results = []
     for arrival, charge in hits:
-        base = measure.baseline(time[time > arrival - 500e-9], value[time > arrival - 500e-9], arrival)
+        recent = time > arrival - 500e-9
+        base = measure.baseline(time[recent], value[recent], arrival)
         peak_time, amplitude = measure.find_peak(time, value, base, arrival, arrival + PEAK_WINDOW)
         results.append((arrival, charge, base, peak_time, amplitude))
     return results
@@ -137,12 +138,15 @@ def supply(folder):
     return figures
 
 
+def idle_mean(vectors, key):
+    """Mean of a vector over the second half of an idle run."""
+    return float(np.mean(vectors[key][vectors["time"] > vectors["time"][-1] / 2]))
+
+
 def power(folder):
     vectors = tran(folder)
-    time = vectors["time"]
-    window = time > time[-1] / 2
-    current = -float(np.mean(vectors["supply_current"][window]))
-    volts = float(np.mean(vectors["supply"][window]))
+    current = -idle_mean(vectors, "supply_current")
+    volts = idle_mean(vectors, "supply")
     if current <= 0:
         raise MeasureError(f"idle supply current {current:g} A is not positive")
     return [("power_mw", volts * current * 1e3)]
@@ -167,9 +171,7 @@ def stability(folder):
 
 
 def startup(folder):
-    idle = tran(folder, "idle.txt")
-    window = idle["time"] > idle["time"][-1] / 2
-    target = float(np.mean(idle["supply_current"][window]))
+    target = idle_mean(tran(folder, "idle.txt"), "supply_current")
     figures = []
     for name in ["ramp_fast.txt", "ramp_slow.txt"]:
         ramp = measure.read_wrdata(Path(folder) / name)
