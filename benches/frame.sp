@@ -1,4 +1,5 @@
 .include $ROOT/benches/detector.sp
+.include $ROOT/cells/preamp.sp
 .include $ROOT/cells/lowpass1.sp
 .include $ROOT/cells/lowpass2.sp
 .include $ROOT/cells/channel.sp

@@ -1,5 +1,6 @@
 stability bench: loop gain of the preamplifier at 10 pf and 1 pf and of each low-pass stage
 .include $ROOT/benches/detector.sp
+.include $ROOT/cells/preamp.sp
 .include $ROOT/cells/lowpass1.sp
 .include $ROOT/cells/lowpass2.sp
 vsupply vdd_source 0 {vdd}

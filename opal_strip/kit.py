@@ -29,7 +29,7 @@ CROSSINGS = {
 
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["bias", "preamp", "amp", "follower"]
+LEAVES = ["bias", "preamp_core", "preamp_bias", "amp", "follower"]
 
 
 class KitError(RuntimeError):
