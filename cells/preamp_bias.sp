@@ -1,38 +1,47 @@
-.subckt preamp_bias vdd vss in out fold gfilt gcfilt g1c g3 nc nd vgf rep ib st
+.subckt preamp_bias vdd vss in out snk fold gfilt gcfilt g1c g3 nc nd vgf rep ib st
 * folded-cascode start-up sense
 xm3s st g3 fold fold sg13_lv_pmos w=1u l=2u
 * start-up sense: about 0.3 ua against the 2 ua pull-down, but several ua while the fold node is high
 
 * output sink, cascoded
-xmdc in ndc vss vss sg13_lv_nmos w=0.2u l=6u
+xmdc in ndc vss vss sg13_lv_nmos w=0.2u l=12u
 * a third of a unit's replica current through rf, so rf sits in its linear region 0.18 vov below the output
 
 * pmos reference, self-biased cascode
 xm2r refa refc vdd vdd sg13_lv_pmos w=10u l=1u
-xm2cr refc ib refa vdd sg13_lv_pmos w=3.3u l=0.25u
+xm2cr refc ib refa vdd sg13_lv_pmos w=6.6u l=0.25u ng=2
 * 1/250 of xm2 in the same 10 um fingers, since narrow-width effects dominate the ratio
-xrc refc ib vss rppd w=0.5u l=38u
+xrc refc ib vss rppd w=0.5u l=44u
 * 20 kohm: 0.2 v across xm2r, and the reference sink keeps its compliance at ss_hot
 
 * gate filters to vdd
-xrg refc gfilt vss rppd w=0.5u l=192u
+xrg refc gfilt vdd rppd w=0.5u l=192u
 * 100 kohm into the 18 pf gate of xm2: 90 khz holds vsg through a supply step and keeps the
 * 250:1 mirror's noise out of the shaper's band (33 kohm gave 1300 e at tt)
-xrgc ib gcfilt vss rppd w=0.5u l=19u
-xcgc vdd gcfilt vdd vdd sg13_lv_pmos w=200u l=10u ng=20
+xrgc ib gcfilt vdd rppd w=0.5u l=19u
+xcgf vdd gfilt cap_cmim w=80u l=80u
+xcgc vdd gcfilt cap_cmim w=80u l=80u
 * 10 kohm into 20 pf to vdd: the cascode gate follows a supply step, or the source's vsd moves
 * and its gds injects; its noise hardly reaches the drain, so the filter can be fast
 
 * pmos mirror outputs
 xm5 m5a gfilt vdd vdd sg13_lv_pmos w=10u l=1u
-xm5c g3 gcfilt m5a vdd sg13_lv_pmos w=3.3u l=0.25u
-xrg3 g3 vss vss rppd w=0.5u l=33u
-xcg3 vss g3 vss vss sg13_lv_nmos w=120u l=10u ng=12
-* 10 ua in 17 kohm holds g3 near 0.17 v; 8 pf of gate to ground filters the fold node
+xm5c fr gcfilt m5a vdd sg13_lv_pmos w=6.6u l=0.25u
+xm3r g3r g3r fr fr sg13_lv_pmos w=8u l=0.25u
+xrg3 g3r vss vdd rppd w=0.5u l=33u
+xcfr fr vss cap_cmim w=26u l=26u
+xm12 m12a gfilt vdd vdd sg13_lv_pmos w=10u l=1u
+xm12c bo gcfilt m12a vdd sg13_lv_pmos w=6.6u l=0.25u
+xb3 bo fold sb vss sg13_lv_nmos w=10u l=1u
+xb3r vdd fr sb vss sg13_lv_nmos w=10u l=1u
+xb3t sb nc vss vss sg13_lv_nmos w=40u l=2u ng=4
+xcb3 bo vss cap_cmim w=25u l=25u
+xb3f vdd bo g3 vss sg13_lv_nmos w=2u l=2u
+xb3s g3 nc vss vss sg13_lv_nmos w=40u l=2u ng=4
 xm6 m6a gfilt vdd vdd sg13_lv_pmos w=10u l=1u
-xm6c nd gcfilt m6a vdd sg13_lv_pmos w=3.3u l=0.25u
+xm6c ndr gcfilt m6a vdd sg13_lv_pmos w=6.6u l=0.25u
 xm7 m7a gfilt vdd vdd sg13_lv_pmos w=10u l=1u
-xm7c rep gcfilt m7a vdd sg13_lv_pmos w=3.3u l=0.25u
+xm7c rep gcfilt m7a vdd sg13_lv_pmos w=6.6u l=0.25u
 xm8 vgf gfilt vdd vdd sg13_lv_pmos w=2.4u l=6u ng=12
 * twelve 40 na fingers for the four replica units
 xm8b ndc gfilt vdd vdd sg13_lv_pmos w=0.2u l=6u
@@ -41,12 +50,12 @@ xmdcd ndc ndc vss vss sg13_lv_nmos w=0.2u l=6u
 
 * input cascode gate
 xm9 m9a refc vdd vdd sg13_lv_pmos w=100u l=1u ng=10
-xm9c g1cr ib m9a vdd sg13_lv_pmos w=33u l=0.25u ng=10
+xm9c g1cr ib m9a vdd sg13_lv_pmos w=66u l=0.25u ng=10
 * unfiltered: the input cascode must be on before the filtered source is, or the start-up
 * switch charges the input far past its operating point while the input device cannot pull
-xm1cr g1cr g1cr x1c vss sg13_lv_nmos w=100u l=0.25u ng=10
+xm1cr g1cr g1cr x1c vss sg13_lv_nmos w=50u l=1u ng=5
 * ten fingers of xm1c at 100 ua, so the input's drain tracks x1c at every corner
-xrx x1c vss vss rppd w=2u l=15.2u
+xrx x1c vss vss rppd w=2u l=21.3u
 xrg1c g1cr g1c vss rppd w=0.5u l=38u
 xcg1c vss g1c vss vss sg13_lv_nmos w=200u l=10u ng=20
 * 20 kohm into 25 pf: the input's gds turns cascode gate noise into input-branch current, and
@@ -54,34 +63,39 @@ xcg1c vss g1c vss vss sg13_lv_nmos w=200u l=10u ng=20
 
 * nmos reference, self-biased cascode
 xm4r na nc vss vss sg13_lv_nmos w=20u l=2u ng=2
-xm4cr nc nd na vss sg13_lv_nmos w=10u l=0.5u
+xm4cr nc ndr na vss sg13_lv_nmos w=10u l=0.5u
 * 1/50 of xm4 and xm4c
-xrn nd nc vss rppd w=0.5u l=44u
+xrn ndr nc vss rppd w=0.5u l=44u
 * 23 kohm: 0.17 v on xm4, which leaves the cascode saturated at the ff_hot baseline
 xcn4 vss nc vss vss sg13_lv_nmos w=120u l=10u ng=12
 * the diode's 5 kohm into 8 pf plus the gate of xm4 puts the 50:1 mirror's noise below 1.5 mhz;
 * a series filter resistor here lets the drain of xm4 pull its gate through cgd
-xcn4c vss nd vss vss sg13_lv_nmos w=100u l=10u ng=10
+xcn4c vss ndr vss vss sg13_lv_nmos w=100u l=10u ng=10
+
+* sink booster
+xm11 m11a gfilt vdd vdd sg13_lv_pmos w=10u l=1u
+xm11c nd gcfilt m11a vdd sg13_lv_pmos w=6.6u l=0.25u
+xb4 nd snk vss vss sg13_lv_nmos w=30u l=1u
 
 * start-up
 xm2s ps gfilt vdd vdd sg13_lv_pmos w=10u l=1u
 xm2sc p gcfilt ps vdd sg13_lv_pmos w=3.3u l=0.25u
 * one finger of xm2 with its cascode: 10 ua once both filtered gates have settled
-xmp pc ns vss vss sg13_lv_nmos w=150u l=2u ng=15
+xmp pc ns vss vss sg13_lv_nmos w=15u l=2u ng=15
 xmpc p g1cr pc vss sg13_lv_nmos w=10u l=0.5u
 * 15 of the 20 fingers of xmns, 7.5 ua: p stays low until the filtered source reaches 75 %;
 * cascoded, because the nmos early voltage of about 2 v would move that threshold by 10 %
 xmpus pus refc vdd vdd sg13_lv_pmos w=10u l=1u
 xm10 m10a refc vdd vdd sg13_lv_pmos w=10u l=1u
 xm10c ns ib m10a vdd sg13_lv_pmos w=3.3u l=0.25u
-xmns ns ns vss vss sg13_lv_nmos w=200u l=2u ng=20
+xmns ns ns vss vss sg13_lv_nmos w=20u l=2u ng=20
 * unfiltered copy of the nmos reference for the start-up comparators, which must work
 * while the filtered mirrors are still settling
 xmpu st p pus vdd sg13_lv_pmos w=1u l=0.13u
 * the pull-up draws on the reference, so st cannot rise before the bias runs
 xmpd0 st vdd vss vss sg13_lv_nmos w=0.15u l=20u
 * holds st low while nothing is biased
-xmpd st ns vss vss sg13_lv_nmos w=40u l=2u ng=4
+xmpd st ns vss vss sg13_lv_nmos w=4u l=2u ng=4
 * 2 ua pull-down
 * switches that short rf and the filters until the loop regulates
 xswf out st in vss sg13_lv_nmos w=2u l=0.13u

@@ -1,15 +1,15 @@
-.subckt preamp_core vdd vss in gate out pz fold gfilt gcfilt g1c g3 nc nd vgf rep
+.subckt preamp_core vdd vss in gate out pz snk fold gfilt gcfilt g1c g3 nc nd vgf rep
 
 * input device
 xm1 src1 gate vss vss sg13_lv_nmos w=1400u l=0.5u ng=140
 * gm/id 20 at l=0.5u (table): 1.4 ua/um, gm 40 ms; cgg 2.4 pf against 10 pf of strip, at the width sweep's minimum
-xm1c fold g1c src1 vss sg13_lv_nmos w=800u l=0.25u ng=80
+xm1c fold g1c src1 vss sg13_lv_nmos w=1000u l=1u ng=100
 * gm/id 20 at l=0.25u (table): 2.2 ua/um; lifts the fold node's resistance and hides the input's drain
 
 * input-branch source and its cascode
 xm2 src gfilt vdd vdd sg13_lv_pmos w=2500u l=1u ng=250
 * gm/id 11 at l=1u (table): 1 ua/um, vsd sat near 0.2 v; gm 27 ms keeps its noise under the input's
-xm2c fold gcfilt src vdd sg13_lv_pmos w=830u l=0.25u ng=83
+xm2c fold gcfilt src vdd sg13_lv_pmos w=1660u l=0.25u ng=166
 * gm/id 12 at l=0.25u (table): 3 ua/um, 0.15 v of headroom; short l keeps the fold node small
 
 * folded cascode in its own n-well
