@@ -33,10 +33,11 @@ xlp2_b vdd 0 out1_b sum2_b sum2_b shaper_b ib_lp2_b lowpass2
 xfol_b vdd 0 shaper_b out_b ib_fol_b follower
 xcomp_b out_b 0 cap_cmim w=8.11u l=8.11u
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=500 itl6=200 gminsteps=40
 .control
 set wr_singlescale
 set wr_vecnames
+optran 0 0 0 10n 20u 10u
 op
 let st_pre = v(xpre.st)
 let st_pre_b = v(xpre_b.st)

@@ -34,6 +34,7 @@ xrpz1 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
 xrpz2 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
 xrpz3 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
 xrpz4 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
+xrpz5 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
 * five cf units but four rf units: the preamplifier decays about 25 % slower than rf cf, because
 * rf's gate-channel capacitance and the output's finite loop gain add to cf, so the zero is set
 * 25 % longer to cancel the measured tail (0.4 % of the peak 175 ns after 16 fc at tt)
