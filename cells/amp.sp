@@ -7,24 +7,29 @@ xmb ib ib vdd vdd sg13_lv_pmos w=10.8u l=0.5u ng=2
 xrp ib pgate vss rppd w=0.5u l=197u
 * gate-oxide filter capacitor, 8 pf inverted at vsg 0.45 v
 xcp vdd pgate vdd vdd sg13_lv_pmos w=10u l=10u m=8
-* 5 ua, one finger of xmb
-xmbn nbias pgate vdd vdd sg13_lv_pmos w=5.4u l=0.5u
-* 5 ua/um at l=1u, gm/id 10 (table): vgs near the level of node high, so xm5 copies at matched vds
-xmn nbias nbias vss vss sg13_lv_nmos w=1u l=1u
+* 10 ua, two fingers of xmb
+xmbn nbias pgate vdd vdd sg13_lv_pmos w=10.8u l=0.5u ng=2
+* two units of 5 ua/um at l=1u, gm/id 10 (table), with 15k for the same 0.15 v drop as xrs5
+xmn nbias nbias nsource vss sg13_lv_nmos w=1u l=1u m=2
+xrsn nsource vss vss rppd w=0.5u l=29.26u
 * 500k with xcf, 40 khz
 xrf nbias nfilt vss rppd w=0.5u l=197u
-* gate-oxide filter capacitor, 8 pf at vgs 0.38 v
+* gate-oxide filter capacitor, 8 pf at vgs 0.45 v
 xcf vss nfilt vss vss sg13_lv_nmos w=10u l=10u m=8
 
 * input stage
-* 40 ua at 1 ua/um, l=0.5u like the preamplifier input: gm/id 21.7, ft 2.2 ghz (table); 10u fingers as in the table
-xm1 mirror gate vss vss sg13_lv_nmos w=24u l=0.5u ng=3
-* 13 ua/um at l=0.25u, gm/id 6 (table 5 to 10): low gm keeps the mirror noise down, small cgg keeps its pole near 0.9 ghz
-xm3 mirror mirror vdd vdd sg13_lv_pmos w=3u l=0.25u
+* 60 ua at 1.7 ua/um, l=0.5u as before, so the virtual ground keeps its level: gm/id 19, gm 1.1 ms
+xm1 mirror gate vss vss sg13_lv_nmos w=36u l=0.5u ng=4
+* 10 ua/um at l=0.25u, gm/id 7; 1.67k (0.1 v) cuts the mirror's flicker and channel noise and
+* still leaves xm1 0.35 v at ss_cold
+xm3 mirror mirror s3 vdd sg13_lv_pmos w=6u l=0.25u
+xrs3 vdd s3 vss rppd w=0.5u l=3.01u
 * 1:1 with xm3
-xm4 high mirror vdd vdd sg13_lv_pmos w=3u l=0.25u
-* 8 x xmn, 40 ua; this sink sets the current of xm1 through the 1:1 mirror
-xm5 high nfilt vss vss sg13_lv_nmos w=1u l=1u m=8
+xm4 high mirror s4 vdd sg13_lv_pmos w=6u l=0.25u
+xrs4 vdd s4 vss rppd w=0.5u l=3.01u
+* 6 x xmn, 60 ua; 2.5k (0.15 v) divides the sink's own noise by (1 + gm rs)^2, about 6
+xm5 high nfilt s5 vss sg13_lv_nmos w=1u l=1u m=12
+xrs5 s5 vss vss rppd w=0.5u l=4.65u
 cwire_mirror mirror vss 2f
 cwire_high high vss 2f
 
@@ -36,8 +41,8 @@ xm7 out pgate vdd vdd sg13_lv_pmos w=64.8u l=0.5u ng=12
 cwire_out out vss 3f
 
 * compensation
-* 3k, lhp zero near the second pole
-xrz out comp vss rppd w=0.5u l=5.63u
-* 122 ff with gm of xm1 gives about 0.75 ghz gain-bandwidth
-xcc comp high cap_cmim w=9u l=9u
+* 2.4k, lhp zero that holds the lowpass2 margin with its 200 ff load
+xrz out comp vss rppd w=0.5u l=4.5u
+* 296 ff with gm of xm1 gives about 0.6 ghz gain-bandwidth
+xcc comp high cap_cmim w=14u l=14u
 .ends amp
