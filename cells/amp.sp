@@ -14,7 +14,7 @@ xmn nbias nbias nsource vss sg13_lv_nmos w=1u l=1u m=2
 xrsn nsource vss vss rppd w=0.5u l=29.26u
 * 500k with xcf, 40 khz
 xrf nbias nfilt vss rppd w=0.5u l=197u
-* gate-oxide filter capacitor, 8 pf at vgs 0.45 v
+* gate-oxide filter capacitor, 8 pf at vgs 0.6 v
 xcf vss nfilt vss vss sg13_lv_nmos w=10u l=10u m=8
 
 * input stage

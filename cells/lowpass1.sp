@@ -14,7 +14,7 @@ cwire_out out vss 5f
 * level
 * 138k (0.76 r1) to ground sinks sum / 138k, so out sits 0.76 sum above sum less what the
 * pole-zero network's dc current takes back through r1; a resistor is the quietest sink for
-* the headroom that sum leaves, and out keeps 28 mV at the 16 fc peak at ff_hot
+* the headroom that sum leaves, and out keeps 30 mv at the 16 fc peak at ff_hot
 xrl sum vss vss rppd w=0.5u l=271.79u
 
 * amplifier

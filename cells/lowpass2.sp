@@ -3,9 +3,9 @@
 * network
 * r2 10k, stage gain r3 / r2 = 1.67; the low gain keeps both amplifiers' low-frequency noise small
 xr2 in sum vss rppd w=0.5u l=19.42u
-* r3 16.7k sets the gain from the preamplifier step to the comparator to 2.05 at tt
+* r3 16.7k sets the gain from the preamplifier step to the comparator to 2.06 at tt
 xr3 out sum vss rppd w=0.5u l=32.6u
-* c3 489 ff, r3 c3 = 8.1 ns
+* c3 489 ff, r3 c3 = 8.2 ns
 xc3 out sum cap_cmim w=18.01u l=18.01u
 cwire_sum sum vss 5f
 cwire_out out vss 5f
