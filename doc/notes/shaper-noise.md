@@ -33,6 +33,7 @@ input stage's mirror at l=0.25u and its sink had channel noise comparable with t
 |---|---|---|---|---|
 | tt | 564 e | 197 e | 817 e | 624 e |
 | ss_hot | 729 e | 246 e | 965 e | 677 e |
+| ff_hot | 693 e | 239 e | 958 e | 704 e |
 
 The shaper figures are the summed device totals of xlp1, xlp2 and xfol in the per-device listing
 (`noise v(xchan.shaper) vdrive dec 10 1k 1g 1`), referred to the input by the bench's peak response

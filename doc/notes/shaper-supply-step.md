@@ -20,3 +20,7 @@ at tt to 1.4 mV, but at ss_hot only 0.34 V is left under the mirror node (1.08 V
 stayed at 5.5 mV. It also took the lowpass2 phase margin at ff_cold to 45 deg. The mirror resistors
 are part of the noise fix, and a mirror at lower Vsg (12u) still left the cascode at 0.09 V. The
 cascode is not in the cells, so this figure is not met.
+
+The whole channel on the supply bench moves the shaper output by 36.1 mV at tt, 46.2 mV at ss_cold,
+73.9 mV at ss_hot, 34.6 mV at ff_cold and 27.9 mV at ff_hot (38.9 mV at tt before), so the
+preamplifier's input branch still carries most of it.
