@@ -16,6 +16,9 @@ xrsn nsource vss vss rppd w=0.5u l=29.26u
 xrf nbias nfilt vss rppd w=0.5u l=197u
 * gate-oxide filter capacitor, 8 pf at vgs 0.6 v
 xcf vss nfilt vss vss sg13_lv_nmos w=10u l=10u m=8
+* 2.7 pf from vdd lifts nfilt by a quarter of a supply step, so the sink follows the current that the
+* step adds to xm1 through its drain (the mirror node follows vdd) and the virtual ground holds its level
+xcs vdd nfilt cap_cmim w=42.4u l=42.4u
 
 * input stage
 * 60 ua at 1.7 ua/um, l=0.5u as before, so the virtual ground keeps its level: gm/id 19, gm 1.1 ms

@@ -31,8 +31,8 @@ input stage's mirror at l=0.25u and its sink had channel noise comparable with t
 
 | corner | shaper devices before | after | channel ENC before | after |
 |---|---|---|---|---|
-| tt | 564 e | 197 e | 817 e | 624 e |
-| ss_hot | 729 e | 246 e | 965 e | 677 e |
+| tt | 564 e | 196 e | 817 e | 624 e |
+| ss_hot | 729 e | 245 e | 965 e | 677 e |
 | ff_hot | 693 e | 239 e | 958 e | 704 e |
 
 The shaper figures are the summed device totals of xlp1, xlp2 and xfol in the per-device listing
