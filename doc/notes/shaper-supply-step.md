@@ -19,13 +19,13 @@ about a quarter of the step, so the sink takes the current that the step adds th
 and the virtual ground holds its level while the gate filter (5 us) relaxes. The shaper output then
 moves as below, with the preamplifier output held.
 
-| corner | before | after |
+| corner | first cut | now |
 |---|---|---|
-| tt | 5.0 mV | 2.3 mV |
+| tt | 5.3 mV | 2.3 mV |
 | ss_cold | 5.8 mV | 1.7 mV |
-| ss_hot | 6.9 mV | 3.7 mV |
-| ff_cold | | 2.2 mV |
-| ff_hot | | 2.8 mV |
+| ss_hot | 6.8 mV | 3.7 mV |
+| ff_cold | 5.1 mV | 2.2 mV |
+| ff_hot | 5.3 mV | 2.8 mV |
 
 This is still above 1 mV. What remains is a fast part within 2 ns of each edge, where lowpass1's
 output dips by 2 to 3 mV before the loop recovers, and at ss_hot the coupling falls short, because
