@@ -12,7 +12,7 @@ xmbn nbias pgate vdd vdd sg13_lv_pmos w=10.8u l=0.5u ng=2
 * two units of 5 ua/um at l=1u, gm/id 10 (table), with 15k for the same 0.15 v drop as xrs5
 xmn nbias nbias nsource vss sg13_lv_nmos w=1u l=1u m=2
 xrsn nsource vss vss rppd w=0.5u l=29.26u
-* 500k with xcf, 40 khz
+* 500k with xcf and xcs, 30 khz
 xrf nbias nfilt vss rppd w=0.5u l=197u
 * gate-oxide filter capacitor, 8 pf at vgs 0.6 v
 xcf vss nfilt vss vss sg13_lv_nmos w=10u l=10u m=8
@@ -21,7 +21,7 @@ xcf vss nfilt vss vss sg13_lv_nmos w=10u l=10u m=8
 xcs vdd nfilt cap_cmim w=42.4u l=42.4u
 
 * input stage
-* 60 ua at 1.7 ua/um, l=0.5u as before, so the virtual ground keeps its level: gm/id 19, gm 1.1 ms
+* 60 ua at 1.7 ua/um and l=0.5u, the density that holds the virtual ground at its level: gm/id 19, gm 1.1 ms
 xm1 mirror gate vss vss sg13_lv_nmos w=36u l=0.5u ng=4
 * 10 ua/um at l=0.25u, gm/id 7; 1.67k (0.1 v) cuts the mirror's flicker and channel noise and
 * still leaves xm1 0.35 v at ss_cold
