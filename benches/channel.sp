@@ -6,6 +6,7 @@ vdrive drive 0 pwl(0 0 5u 0 5.001u -10m 6u -10m 6.001u -50m 7u -50m 7.001u -210m
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xchan.xpre.st)
+optran 0 0 0 10n 20u 10u
 tran 0.5n 7.3u 0 2n
 let st_pre = v(xchan.xpre.st)
 wrdata tran.txt out st_pre

@@ -7,6 +7,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(out) v(xchan.pre) v(xchan.out1) v(xchan.shaper) v(xchan.xpre.st)
 + v(xchan.xpre.xcore.src1) v(xchan.xpre.fold) v(xchan.xpre.xcore.src) v(xchan.xpre.snk)
+optran 0 0 0 10n 20u 10u
 tran 0.5n 5.5u 4.5u 2n
 
 * each saturated device is allowed 0.1 v across it

@@ -9,6 +9,7 @@ noise v(xchan.shaper) vdrive dec 20 1k 1g
 setplot noise1
 wrdata noise.txt onoise_spectrum
 save v(xchan.shaper) v(xchan.xpre.st)
+optran 0 0 0 10n 20u 10u
 tran 0.2n 5.4u 0 1n
 let shaper = v(xchan.shaper)
 let st_pre = v(xchan.xpre.st)

@@ -6,6 +6,7 @@ vdrive drive 0 0
 set wr_singlescale
 set wr_vecnames
 save v(vdd) vsupply#branch v(xchan.xpre.st)
+optran 0 0 0 10n 20u 10u
 tran 2n 6u 0 10n
 let supply = v(vdd)
 let supply_current = vsupply#branch

@@ -6,6 +6,7 @@ vdrive drive 0 pwl(0 0 5u 0 5.001u -160m)
 set wr_singlescale
 set wr_vecnames
 save v(xchan.shaper) v(xchan.xpre.st)
+optran 0 0 0 10n 20u 10u
 tran 0.5n 6.1u 0 2n
 let shaper = v(xchan.shaper)
 let st_pre = v(xchan.xpre.st)

@@ -28,16 +28,17 @@ xcgc vdd gcfilt cap_cmim w=80u l=80u
 xm5 m5a gfilt vdd vdd sg13_lv_pmos w=10u l=1u
 xm5c fr gcfilt m5a vdd sg13_lv_pmos w=6.6u l=0.25u
 xm3r g3r g3r fr fr sg13_lv_pmos w=8u l=0.25u
-xrg3 g3r vss vdd rppd w=0.5u l=33u
+xdg3 g3d g3d vss vss sg13_lv_nmos w=100u l=1u ng=10
+xrg3 g3r g3d vdd rppd w=0.5u l=7.4u
 xcfr fr vss cap_cmim w=26u l=26u
-xm12 m12a gfilt vdd vdd sg13_lv_pmos w=10u l=1u
-xm12c bo gcfilt m12a vdd sg13_lv_pmos w=6.6u l=0.25u
-xb3 bo fold sb vss sg13_lv_nmos w=10u l=1u
-xb3r vdd fr sb vss sg13_lv_nmos w=10u l=1u
-xb3t sb nc vss vss sg13_lv_nmos w=40u l=2u ng=4
-xcb3 bo vss cap_cmim w=25u l=25u
-xb3f vdd bo g3 vss sg13_lv_nmos w=2u l=2u
-xb3s g3 nc vss vss sg13_lv_nmos w=40u l=2u ng=4
+xm12 m12a gfilt vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+xm12c bo gcfilt m12a vdd sg13_lv_pmos w=13.2u l=0.25u ng=2
+xb3 bo fold sb vss sg13_lv_nmos w=20u l=1u ng=2
+xb3r vdd fr sb vss sg13_lv_nmos w=20u l=1u ng=2
+xb3t sb nc vss vss sg13_lv_nmos w=80u l=2u ng=8
+xcb3 bo vss cap_cmim w=18u l=18u
+xb3f vdd bo g3 vss sg13_lv_nmos w=4u l=1u
+xb3s g3 nc vss vss sg13_lv_nmos w=80u l=2u ng=8
 xm6 m6a gfilt vdd vdd sg13_lv_pmos w=10u l=1u
 xm6c ndr gcfilt m6a vdd sg13_lv_pmos w=6.6u l=0.25u
 xm7 m7a gfilt vdd vdd sg13_lv_pmos w=10u l=1u
@@ -67,14 +68,14 @@ xm4cr nc ndr na vss sg13_lv_nmos w=10u l=0.5u
 * 1/50 of xm4 and xm4c
 xrn ndr nc vss rppd w=0.5u l=44u
 * 23 kohm: 0.17 v on xm4, which leaves the cascode saturated at the ff_hot baseline
-xcn4 vss nc vss vss sg13_lv_nmos w=120u l=10u ng=12
+xcn4 nc vss cap_cmim w=73u l=73u
 * the diode's 5 kohm into 8 pf plus the gate of xm4 puts the 50:1 mirror's noise below 1.5 mhz;
 * a series filter resistor here lets the drain of xm4 pull its gate through cgd
-xcn4c vss ndr vss vss sg13_lv_nmos w=100u l=10u ng=10
+xcn4c ndr vss cap_cmim w=36u l=36u
 
 * sink booster
-xm11 m11a gfilt vdd vdd sg13_lv_pmos w=10u l=1u
-xm11c nd gcfilt m11a vdd sg13_lv_pmos w=6.6u l=0.25u
+xm11 m11a gfilt vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+xm11c nd gcfilt m11a vdd sg13_lv_pmos w=13.2u l=0.25u ng=2
 xb4 nd snk vss vss sg13_lv_nmos w=30u l=1u
 
 * start-up
