@@ -5,9 +5,11 @@ vdrive drive 0 dc 0 ac 1 pwl(0 0 5u 0 5.001u -10m)
 .control
 set wr_singlescale
 set wr_vecnames
-noise v(xchan.shaper) vdrive dec 20 1k 1g
+noise v(xchan.shaper) vdrive dec 20 1k 1g 1
 setplot noise1
 wrdata noise.txt onoise_spectrum
+set filetype=ascii
+write noise_devices.raw
 save v(xchan.shaper) v(xchan.xpre.st)
 tran 0.2n 5.4u 0 1n
 let shaper = v(xchan.shaper)

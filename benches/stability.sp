@@ -49,6 +49,10 @@ echo "st_pre_b $&st_pre_b" >> state.txt
 alter @vpre[acmag] = 1
 ac dec 20 1k 10g
 let tv = -v(in)/v(gate)
+* open-loop gain under its own feedback network, and that network's factor
+let forward = -v(pre)/v(gate)
+let feedback = v(in)/v(pre)
+wrdata open_pre_10p.txt forward feedback
 alter @vpre[acmag] = 0
 alter @ipre[acmag] = 1
 ac dec 20 1k 10g

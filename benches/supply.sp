@@ -6,12 +6,15 @@ vdrive drive 0 0
 set wr_singlescale
 set wr_vecnames
 save v(xchan.shaper) v(xchan.xpre.st) v(xchan.xpre.fold) v(in)
++ @n.xchan.xpre.xcore.xm2c.nsg13_lv_pmos[ids] @n.xchan.xpre.xcore.xm4c.nsg13_lv_nmos[ids]
 tran 0.5n 11u 0 2n
 let shaper = v(xchan.shaper)
 let st_pre = v(xchan.xpre.st)
 let fold = v(xchan.xpre.fold)
 let input = v(in)
-wrdata tran.txt shaper fold input st_pre
+let branch = @n.xchan.xpre.xcore.xm2c.nsg13_lv_pmos[ids]
+let sink = @n.xchan.xpre.xcore.xm4c.nsg13_lv_nmos[ids]
+wrdata tran.txt shaper fold input branch sink st_pre
 echo "hit 5e-6 0" > hits.txt
 echo "hit 8e-6 0" >> hits.txt
 .endc

@@ -7,6 +7,10 @@ import numpy as np
 
 SPAN_TOLERANCE = 1e-3
 
+# parts that ngspice lists beside each device's total: psp103, r3_cmc and the plain resistor
+NOISE_PARTS = {"flicker", "ibd", "ibs", "idid", "ididedge", "igd", "igig", "igs", "rbulk", "rdrain",
+               "rgate", "rjund", "rjuns", "rsource", "rwell", "body", "end", "thermal", "1overf"}
+
 
 class MeasureError(ValueError):
     pass
@@ -71,16 +75,158 @@ def read_wrdata(path):
     return vectors
 
 
+def read_raw_ascii(path):
+    """Variables of an ngspice ASCII raw file as (name, values) pairs in the order written."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise MeasureError(f"{path}: file is empty")
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path}: last line is not terminated, so the file was cut short")
+    head, marker, body = text.partition("\nValues:\n")
+    if not marker:
+        raise MeasureError(f"{path}: no 'Values:' line (not an ASCII raw file, or cut short)")
+
+    fields = {}
+    lines = head.splitlines()
+    for index, line in enumerate(lines):
+        key, colon, value = line.partition(":")
+        if line.startswith("Variables:"):
+            declared = lines[index + 1:]
+            break
+        if colon:
+            fields[key.strip()] = value.strip()
+    else:
+        raise MeasureError(f"{path}: no 'Variables:' line")
+    flags = fields.get("Flags", "").split()
+    if "real" not in flags and "complex" not in flags:
+        raise MeasureError(f"{path}: flags {fields.get('Flags')!r} are neither real nor complex")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: header lacks a readable variable or point count") from None
+    if count < 2 or points < 1:
+        raise MeasureError(f"{path}: {count} variables and {points} points")
+
+    names = []
+    for number, line in enumerate(declared):
+        parts = line.split()
+        if len(parts) < 3 or parts[0] != str(number):
+            raise MeasureError(f"{path}: variable line {number} reads {line.strip()!r}")
+        names.append(parts[1])
+    if len(names) != count:
+        raise MeasureError(f"{path}: {len(names)} variables listed but the header says {count}")
+
+    tokens = body.split()
+    if len(tokens) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(tokens)} value fields where {points} points of {count}"
+                           " variables need " f"{points * (count + 1)} (truncated or garbled)")
+    table = np.array(tokens, dtype=object).reshape(points, count + 1)
+    if list(table[:, 0]) != [str(point) for point in range(points)]:
+        raise MeasureError(f"{path}: point numbers are out of order (garbled)")
+    try:
+        if "complex" in flags:
+            values = np.array([[complex(*map(float, cell.split(","))) for cell in row]
+                               for row in table[:, 1:]])
+        else:
+            values = table[:, 1:].astype(float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{path}: a value field is not a number (garbled)") from None
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return [(name, values[:, column]) for column, name in enumerate(names)]
+
+
+def device_noise(variables):
+    """Frequency, onoise_spectrum and each device's total output density from a noise1 listing."""
+    vectors = {}
+    devices = {}
+    for name, values in variables:
+        if np.iscomplexobj(values):
+            raise MeasureError(f"noise vector {name} is complex, not a density")
+        if name in ("frequency", "onoise_spectrum"):
+            vectors[name] = values
+        elif name.startswith("onoise_"):
+            devices.setdefault(name[len("onoise_"):], []).append(values)
+    for name in ("frequency", "onoise_spectrum"):
+        if name not in vectors:
+            raise MeasureError(f"noise listing has no {name}")
+
+    def is_part(stem):
+        device, _, part = stem.rpartition("_")
+        return part in NOISE_PARTS and device in devices
+
+    totals = {}
+    for stem, copies in devices.items():
+        if is_part(stem):
+            continue
+        if len(copies) > 1:
+            raise MeasureError(f"noise listing holds the device total onoise_{stem} twice")
+        totals[stem] = copies[0]
+    if not totals:
+        raise MeasureError("noise listing has no device totals")
+    return vectors["frequency"], vectors["onoise_spectrum"], totals
+
+
+def power_shares(powers, total, tolerance):
+    """Each entry's share of total, once the entries are shown to add up to total within tolerance."""
+    total = _finite(total, "total power")
+    if total <= 0:
+        raise MeasureError(f"total power must be positive, got {total:g}")
+    values = {name: _finite(value, f"power of {name}") for name, value in powers.items()}
+    if not values:
+        raise MeasureError("no powers to share")
+    if any(value < 0 for value in values.values()):
+        raise MeasureError("a power is negative")
+    summed = math.fsum(values.values())
+    if abs(summed / total - 1) > tolerance:
+        raise MeasureError(f"the parts add up to {summed:.6g}, {100 * (summed / total - 1):+.2f} %"
+                           f" off the total {total:.6g} (allowed {100 * tolerance:g} %)")
+    return {name: value / total for name, value in values.items()}
+
+
+def magnitude_at(frequency, response, at):
+    """|response| at one frequency, interpolated on log-log axes."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if response.shape != frequency.shape:
+        raise MeasureError(f"frequency has {frequency.size} points, response {response.size}")
+    if not np.all(np.isfinite(response)):
+        raise MeasureError("response is not finite")
+    frequency, magnitude = _series(frequency, np.abs(response), "frequency", "response")
+    at = _finite(at, "frequency")
+    if frequency[0] <= 0:
+        raise MeasureError(f"frequency must be positive, the first point is {frequency[0]:g} Hz")
+    tolerance = SPAN_TOLERANCE * at
+    if not frequency[0] - tolerance <= at <= frequency[-1] + tolerance:
+        raise MeasureError(f"{at:g} Hz lies outside the data {frequency[0]:g} to {frequency[-1]:g} Hz")
+    if np.any(magnitude == 0):
+        raise MeasureError("response is zero at some frequency")
+    at = min(max(at, frequency[0]), frequency[-1])
+    return float(np.exp(np.interp(np.log(at), np.log(frequency), np.log(magnitude))))
+
+
 def enc_electrons(frequency, output_density, peak_per_electron, fmin, fmax):
     """Equivalent noise charge (electrons rms) of an output noise density over [fmin, fmax]."""
+    peak = _finite(peak_per_electron, "peak per electron")
+    if peak <= 0:
+        raise MeasureError(f"peak per electron must be positive, got {peak:g} V")
+    total = band_power(frequency, output_density, fmin, fmax)
+    if not total > 0:
+        raise MeasureError("output noise integrates to zero over the band")
+    return math.sqrt(total) / peak
+
+
+def band_power(frequency, output_density, fmin, fmax):
+    """Integral of the squared output noise density over [fmin, fmax], in V^2."""
     frequency, density = _series(frequency, output_density, "frequency", "output density")
     if frequency[0] <= 0:
         raise MeasureError(f"frequency must be positive, the first point is {frequency[0]:g} Hz")
     if np.any(density < 0):
         raise MeasureError("output noise density is negative")
-    peak = _finite(peak_per_electron, "peak per electron")
-    if peak <= 0:
-        raise MeasureError(f"peak per electron must be positive, got {peak:g} V")
     fmin = _finite(fmin, "fmin")
     fmax = _finite(fmax, "fmax")
     if not 0 < fmin < fmax:
@@ -95,10 +241,7 @@ def enc_electrons(frequency, output_density, peak_per_electron, fmin, fmax):
     grid = np.concatenate([[low], frequency[inside], [high]])
     power = np.concatenate([[_log_interp(low, frequency, density)], density[inside],
                             [_log_interp(high, frequency, density)]]) ** 2
-    total = _integrate_log_grid(grid, power)
-    if not total > 0:
-        raise MeasureError("output noise integrates to zero over the band")
-    return math.sqrt(total) / peak
+    return _integrate_log_grid(grid, power)
 
 
 def baseline(time, value, before):

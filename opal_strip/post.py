@@ -20,10 +20,21 @@ ELECTRON = 1.602176634e-19
 START_OFF_V = {"st_pre": 0.15, "st_pre_b": 0.15, "st_bias": 0.2}
 PEAK_WINDOW = 150e-9
 NOISE_BAND = (1e3, 1e9)
+NOISE_SUM_TOLERANCE = 0.005
+INPUT_DEVICE = "xchan.xpre.xcore.xm1"
+# the element inside each kit device's subcircuit, which the listing names after the instance
+KIT_ELEMENTS = {"nsg13_lv_nmos", "nsg13_lv_pmos", "nr1", "r1"}
+NOISE_BLOCKS = [("xpre.xcore", "xchan.xpre.xcore."), ("xpre.xbias", "xchan.xpre.xbias."),
+                ("xbias", "xchan.xbias."), ("xlp1", "xchan.xlp1."), ("xlp2", "xchan.xlp2."),
+                ("xfol", "xchan.xfol."), ("detector", "xdet.")]
 SETTLE_START = 175e-9
 SETTLE_STOP = 1e-6
 STARTUP_TOLERANCE = 0.05
 STARTUP_SETTLED = 0.1
+# the preamplifier's open-loop gain is read in its flat band and the capacitive divider well above
+# the feedback zero of rf cf, so their product is A0 cf / ctot
+MIDBAND_GAIN_AT = 1e3
+MIDBAND_FEEDBACK_AT = 10e6
 
 
 def _records(path, form, width):
@@ -99,14 +110,71 @@ def pulse(folder):
     return [("gain_mv_fc", amplitude / charge * 1e-12), ("peaking_ns", (peak_time - arrival) * 1e9)]
 
 
+def device_path(stem):
+    """Instance path of a noise listing's device, such as xchan.xpre.xcore.xm1."""
+    parts = stem.split(".")
+    if len(parts) > 1 and len(parts[0]) == 1:
+        parts = parts[1:]
+    if len(parts) > 1 and parts[-1] in KIT_ELEMENTS and parts[-2].startswith("x"):
+        parts = parts[:-1]
+    return ".".join(parts)
+
+
+def noise_block(path):
+    for block, prefix in NOISE_BLOCKS:
+        if path.startswith(prefix):
+            return block
+    return "testbench"
+
+
+def noise_shares(frequency, spectrum, densities, per_electron):
+    """Share of the output noise power and ENC of each device and each block, largest first."""
+    powers = {}
+    for stem, density in densities.items():
+        path = device_path(stem)
+        if path in powers:
+            raise MeasureError(f"noise listing names {path} twice")
+        powers[path] = measure.band_power(frequency, density, *NOISE_BAND)
+    total = measure.band_power(frequency, spectrum, *NOISE_BAND)
+    shares = measure.power_shares(powers, total, NOISE_SUM_TOLERANCE)
+
+    blocks = {block: 0.0 for block, _ in NOISE_BLOCKS + [("testbench", "")]}
+    for path, share in shares.items():
+        blocks[noise_block(path)] += share
+
+    def rows(table):
+        ordered = sorted(table.items(), key=lambda item: (-item[1], item[0]))
+        return [(name, share, np.sqrt(share * total) / per_electron) for name, share in ordered]
+    return rows(shares), rows(blocks)
+
+
+def write_noise_shares(path, devices, blocks, enc):
+    lines = [f"{'device':<40} {'share_pct':>10} {'enc_e':>10}"]
+    lines += [f"{name:<40} {100 * share:>10.3f} {electrons:>10.2f}"
+              for name, share, electrons in devices]
+    lines += ["", f"{'block':<40} {'share_pct':>10} {'enc_e':>10}"]
+    lines += [f"{name:<40} {100 * share:>10.3f} {electrons:>10.2f}"
+              for name, share, electrons in blocks]
+    lines += ["", f"{'total':<40} {100.0:>10.3f} {enc:>10.2f}"]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def noise(folder):
     spectrum = measure.read_wrdata(Path(folder) / "noise.txt")
+    frequency, listed, densities = measure.device_noise(
+        measure.read_raw_ascii(Path(folder) / "noise_devices.raw"))
     vectors = tran(folder)
     (_, charge, _, _, amplitude), = pulses(vectors["time"], vectors["shaper"], read_hits(folder))
     per_electron = amplitude / (charge / ELECTRON)
     enc = measure.enc_electrons(spectrum["frequency"], spectrum["onoise_spectrum"], per_electron,
                                 *NOISE_BAND)
-    return [("enc_e", enc)]
+
+    devices, blocks = noise_shares(frequency, listed, densities, per_electron)
+    shares = {name: share for name, share, _ in devices}
+    if INPUT_DEVICE not in shares:
+        raise MeasureError(f"noise listing has no {INPUT_DEVICE}")
+    write_noise_shares(Path(folder) / "noise_shares.txt", devices, blocks, enc)
+    return [("enc_e", enc), ("input_share_pct", 100 * shares[INPUT_DEVICE])]
 
 
 def linearity(folder):
@@ -132,7 +200,8 @@ def supply(folder):
     steps = [arrival for arrival, _ in read_hits(folder)]
     figures = []
     for key, name, scale in [("shaper", "shift_mv", 1e3), ("fold", "fold_mv", 1e3),
-                             ("input", "input_uv", 1e6)]:
+                             ("input", "input_uv", 1e6), ("branch", "branch_ua", 1e6),
+                             ("sink", "sink_ua", 1e6)]:
         base = measure.baseline(time, vectors[key], steps[0])
         figures.append((name, measure.shift_max(time, vectors[key], base, steps[0], time[-1]) * scale))
     return figures
@@ -155,7 +224,10 @@ def power(folder):
 def channel(folder):
     vectors = tran(folder)
     results = pulses(vectors["time"], vectors["out"], read_hits(folder))
-    return [("out_gain_mv_fc", amplitude / charge * 1e-12) for _, charge, _, _, amplitude in results]
+    figures = [("out_gain_mv_fc", amplitude / charge * 1e-12)
+               for _, charge, _, _, amplitude in results]
+    _, _, first_base, _, _ = min(results)
+    return figures + [("baseline_mv", first_base * 1e3)]
 
 
 def stability(folder):
@@ -167,6 +239,10 @@ def stability(folder):
                         measure.phase_margin_deg(vectors["frequency"], vectors["loop"])))
     if not figures:
         raise MeasureError(f"{folder}: no loop_*.txt files")
+    opened = measure.read_wrdata(Path(folder) / "open_pre_10p.txt")
+    gain = measure.magnitude_at(opened["frequency"], opened["forward"], MIDBAND_GAIN_AT)
+    feedback = measure.magnitude_at(opened["frequency"], opened["feedback"], MIDBAND_FEEDBACK_AT)
+    figures.append(("loop_gain_midband", gain * feedback))
     return figures
 
 
