@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/opal_strip.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup tables test main signoff crossings clean
+.PHONY: setup tables test main signoff crossings mismatch clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -26,3 +26,6 @@ clean:
 
 crossings: setup
 	$(PYTHON) -m opal_strip.crossings
+
+mismatch: setup
+	$(PYTHON) -m opal_strip.mismatch

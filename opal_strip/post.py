@@ -80,6 +80,12 @@ def check_started(vectors, name, after=None):
             raise MeasureError(f"{name}: start-up branch {key} reaches {highest:.3f} V, not off")
 
 
+def need(vectors, keys, name):
+    missing = [key for key in keys if key not in vectors]
+    if missing:
+        raise MeasureError(f"{name}: no vector {', '.join(missing)}")
+
+
 def tran(folder, name="tran.txt"):
     vectors = measure.read_wrdata(Path(folder) / name)
     check_started(vectors, name)
@@ -198,10 +204,11 @@ def supply(folder):
     vectors = tran(folder)
     time = vectors["time"]
     steps = [arrival for arrival, _ in read_hits(folder)]
+    traces = [("shaper", "shift_mv", 1e3), ("fold", "fold_mv", 1e3), ("input", "input_uv", 1e6),
+              ("branch", "branch_ua", 1e6), ("sink", "sink_ua", 1e6)]
+    need(vectors, [key for key, _, _ in traces], "tran.txt")
     figures = []
-    for key, name, scale in [("shaper", "shift_mv", 1e3), ("fold", "fold_mv", 1e3),
-                             ("input", "input_uv", 1e6), ("branch", "branch_ua", 1e6),
-                             ("sink", "sink_ua", 1e6)]:
+    for key, name, scale in traces:
         base = measure.baseline(time, vectors[key], steps[0])
         figures.append((name, measure.shift_max(time, vectors[key], base, steps[0], time[-1]) * scale))
     return figures
@@ -240,6 +247,7 @@ def stability(folder):
     if not figures:
         raise MeasureError(f"{folder}: no loop_*.txt files")
     opened = measure.read_wrdata(Path(folder) / "open_pre_10p.txt")
+    need(opened, ["forward", "feedback"], "open_pre_10p.txt")
     gain = measure.magnitude_at(opened["frequency"], opened["forward"], MIDBAND_GAIN_AT)
     feedback = measure.magnitude_at(opened["frequency"], opened["feedback"], MIDBAND_FEEDBACK_AT)
     figures.append(("loop_gain_midband", gain * feedback))
