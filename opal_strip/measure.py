@@ -123,7 +123,7 @@ def read_raw_ascii(path):
     tokens = body.split()
     if len(tokens) != points * (count + 1):
         raise MeasureError(f"{path}: {len(tokens)} value fields where {points} points of {count}"
-                           " variables need " f"{points * (count + 1)} (truncated or garbled)")
+                           f" variables need {points * (count + 1)} (truncated or garbled)")
     table = np.array(tokens, dtype=object).reshape(points, count + 1)
     if list(table[:, 0]) != [str(point) for point in range(points)]:
         raise MeasureError(f"{path}: point numbers are out of order (garbled)")

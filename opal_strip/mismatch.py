@@ -131,7 +131,8 @@ def write_doc(results, residual_max):
         "",
         "The pole-zero cancellation and the level chain from the preamplifier to the comparator"
         " input rest on matching, so the settling bench and the channel bench are run over"
-        f" {len(SEEDS)} fixed-seed mismatch samples at {', '.join(CORNERS)}, on the schematic.",
+        f" {len(SEEDS)} fixed-seed mismatch samples at {', '.join(CORNERS[:-1])} and {CORNERS[-1]},"
+        " on the schematic.",
         "",
         "Mismatch is switched on outside signoff by loading each kit library's mismatch section"
         " (`mos_ss_mismatch` in place of `mos_ss`, and the same for `res_` and `cap_`) and by"
