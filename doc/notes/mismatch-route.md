@@ -1,0 +1,22 @@
+# Mismatch outside signoff
+
+The IHP models carry their mismatch in separate library sections. Loading `mos_ss_mismatch`
+in place of `mos_ss` (and `res_wcs_mismatch`, `cap_wcs_mismatch` for the passives) gives every
+device its own `agauss` draw of threshold, mobility, width and length, and `.option seed=N` fixes
+the draw. This is what signoff writes into each sample's deck, with sample N on seed N, so the
+mismatch run loads the same sections through the kit's corner lines and sets the same seeds.
+
+Checked on the settling bench at ss_hot: the runs outside signoff on seeds 1 and 2 gave 2.179 %
+and 1.806 %, the same as signoff's samples 1 and 2 of the settling_mismatch row run at ss_hot.
+
+`signoff sim CONFIG BENCH --corner C --samples N` samples only the rows that ask for samples.
+It serves for the settling bench, whose mismatch row has 16 samples, but not for the channel
+bench, which no row samples. By default it also runs more simulations at once than the two
+allowed here, so `-j 2` is needed.
+
+## Misses found
+
+The residual after 16 fC goes over 2 % at ss_hot in 6 of 16 samples (worst 2.26 %, seed 13),
+while the locked mismatch row runs at tt only, where the worst is 0.91 %. The comparator-input
+baseline has a sigma of about 51 mV at every corner (137 to 343 mV at tt), which the level
+windows must hold at three sigma. The figures are in Mismatch of the baseline and the settling residual, under Samples.
