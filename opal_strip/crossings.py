@@ -77,6 +77,7 @@ def simulate(task):
 
 
 def commit():
+    """The short hash of HEAD, and whether the tree differs from it outside the generated pages."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=kit.ROOT, capture_output=True,
                           text=True).stdout.strip() or "unknown"
     changes = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!doc/mismatch.md",

@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from opal_strip import kit, post
+from opal_strip.crossings import commit
 from opal_strip.measure import MeasureError
 
 CORNERS = ["tt", "ss_hot", "ff_cold"]
@@ -72,15 +73,6 @@ def limit():
     limits = tomllib.loads((kit.ROOT / "signoff" / "opal_strip.limits.toml").read_text())
     row, = [row for row in limits["spec"] if row["name"] == RESIDUAL_ROW]
     return row["max"]
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=kit.ROOT, capture_output=True,
-                          text=True).stdout.strip() or "unknown"
-    changes = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!doc/mismatch.md",
-                              ":!doc/crossings.md"], cwd=kit.ROOT, capture_output=True,
-                             text=True).stdout.strip()
-    return head + (" with uncommitted changes" if changes else "")
 
 
 def corner_rows(corner, results, residual_max):

@@ -14,7 +14,7 @@ the preamplifier's loop gain at 7 to 20), these miss:
 
 The start-up misses come from headroom, not from a stuck generator. The figure is counted from
 the supply reaching 90 % of 1.08 V, that is 0.97 V, and on the 1 ms ramp the supply takes another
-9 µs for each further 1 %. At ss_bcs_hot the channel draws 80 % of its idle current at 0.97 V and
+10 µs for each further 1 %. At ss_bcs_hot the channel draws 80 % of its idle current at 0.97 V and
 95 % at 1.01 V. At ss_bcs_cold the preamplifier's start-up branch (st) is still on at 0.97 V
 (0.43 V against its 0.15 V off level) and opens near 1.0 V. Every other crossing is within 5 % of
 its idle current at 0.97 V, where the figure reads 0.
