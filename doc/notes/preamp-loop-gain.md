@@ -1,9 +1,16 @@
-# The preamplifier's mid-band loop gain is under 50
+# The preamplifier's mid-band loop gain
 
 The stability bench reads the preamplifier at 10 pF from its voltage-injection run: the open-loop
 gain A = -v(pre)/v(gate) under its own feedback network, and the feedback factor
 beta = v(in)/v(pre). Its loop_gain_midband is |A| at 1 kHz times |beta| at 10 MHz, that is
-A0·Cf/Ctot. At tt it is 16 against the project's own limit of 50.
+A0·Cf/Ctot, against the project's own limit of 50.
+
+## First cut
+
+At tt the figure was 16 (7.6 at ff_hot). A0 was 1421 and beta settles at 0.0112 (1/89) above the
+feedback zero, but the open-loop gain fell from 1421 to a shelf near 550 between 100 kHz and
+1 MHz, so in the shaper's band the loop gain was 5 to 6, as the design review of the first cut
+found.
 
 | Frequency | abs(A) | abs(beta) | abs(A·beta) | Middlebrook loop gain |
 |---|---|---|---|---|
@@ -13,14 +20,20 @@ A0·Cf/Ctot. At tt it is 16 against the project's own limit of 50.
 | 3.2 MHz | 534 | 0.0111 | 5.9 | 3.5 |
 | 10 MHz | 358 | 0.0112 | 4.0 | 2.4 |
 
-A0 is 1421, and beta settles at 0.0112 (1/89) above the feedback zero. The
-open-loop gain is not flat up to the loop's crossover, though. It falls from 1421 to a shelf near
-550 between 100 kHz and 1 MHz, so in the shaper's band the loop gain is 5 to 6, as the design
-review of the first cut found. A0·Cf/Ctot therefore reads about three times higher
-than the loop gain that sets the charge gain and the decay constant. The shelf points to a
-doublet at the fold node or the output, for example one of the filtered cascode gates (g1c, g3 or
-gcfilt) that holds the output resistance at low frequency only. A doublet near 100 kHz would
-also leave a slow tail of a few microseconds in the pulse response, which was not checked.
+## Boosted output sink and folded cascode
 
-Both readings are recorded: loop_gain_midband follows its definition, and the row stays pending
-until the open-loop gain reaches 50·Ctot/Cf across the shaper's band.
+With the boosted cascodes the figure is 113 at tt, 128 at ss_hot, 86 at ff_cold and 57 at
+ff_hot. The stability bench does not reach its operating point at ss_cold, so that corner has no
+figure. A0 is now 11,190, but its dominant pole sits near 300 kHz, so the loop gain in the
+shaper's band is not much higher than before.
+
+| Frequency | abs(A) | abs(beta) | abs(A·beta) | Middlebrook loop gain |
+|---|---|---|---|---|
+| 1 kHz | 11,190 | 0.82 | 9192 | 9101 |
+| 100 kHz | 9049 | 0.093 | 841 | 574 |
+| 1 MHz | 3026 | 0.0131 | 39.7 | 27.0 |
+| 3.2 MHz | 1016 | 0.0102 | 10.3 | 7.0 |
+| 10 MHz | 325 | 0.0101 | 3.3 | 2.2 |
+
+A0·Cf/Ctot therefore overstates the loop gain that sets the charge gain and the decay constant
+for a 25 ns pulse, whose energy lies near 3 to 10 MHz, where the loop gain is 2 to 7.
