@@ -22,9 +22,9 @@ found.
 
 ## Boosted output sink and folded cascode
 
-With the boosted cascodes the figure is 113 at tt, 128 at ss_hot, 86 at ff_cold and 57 at
-ff_hot. The stability bench does not reach its operating point at ss_cold, so that corner has no
-figure. A0 is now 11,190, but its dominant pole sits near 300 kHz, so the loop gain in the
+With the boosted cascodes and the final shaper values the figure is 95 at tt, 121 at ss_cold,
+109 at ss_hot, 74 at ff_cold and 54 at ff_hot, so the row is met at every corner. The table below
+was taken at tt before the shaper's final values (figure 113). A0 is now 11,190, but its dominant pole sits near 300 kHz, so the loop gain in the
 shaper's band is not much higher than before.
 
 | Frequency | abs(A) | abs(beta) | abs(A·beta) | Middlebrook loop gain |
