@@ -10,4 +10,4 @@ cause was not traced further here.
 The stability bench now ramps its operating point in with optran and takes more iterations, and
 reaches it at every corner. The mid-band loop gain is then 95 at tt, 121 at ss_cold, 109 at
 ss_hot, 74 at ff_cold and 54 at ff_hot, and the phase margins are 61 to 107 deg. A run of the
-bench takes about five minutes a corner instead of ten seconds.
+bench took several minutes a corner, against about ten seconds before.
