@@ -16,7 +16,10 @@ allowed here, so `-j 2` is needed.
 
 ## Misses found
 
-The residual after 16 fC goes over 2 % at ss_hot in 6 of 16 samples (worst 2.26 %, seed 13),
-while the locked mismatch row runs at tt only, where the worst is 0.91 %. The comparator-input
-baseline has a sigma of about 51 mV at every corner (137 to 343 mV at tt), which the level
-windows must hold at three sigma. The figures are in Mismatch of the baseline and the settling residual, under Samples.
+In the first cut the residual after 16 fC went over 2 % at ss_hot in 6 of 16 samples (worst
+2.26 %, seed 13), while the locked mismatch row runs at tt only, where the worst was 0.91 %. The
+comparator-input baseline had a sigma of about 51 mV at every corner (137 to 343 mV at tt).
+
+With the boosted preamplifier cascodes and the shaper's final values, no sample misses: the worst
+residual is 0.88 % (ss_hot, seed 1), and the baseline's sigma is 8 to 9 mV at each of tt, ss_hot
+and ff_cold. The figures are in Mismatch of the baseline and the settling residual, under Samples.
