@@ -21,3 +21,18 @@ its idle current at 0.97 V, where the figure reads 0.
 
 At ss_bcs_hot the supply step also moves the input-branch current by 36 µA (3.6 mA in all),
 against 4.7 µA at tt, and the shaper by 192 mV. That cause was not traced further here.
+
+## After the boosted cascodes and the shaper's final values
+
+The rerun on the merged design meets the loop gain at every crossing. These still miss:
+
+| Crossing | Figure | Value | Limit |
+|---|---|---|---|
+| ss_bcs_hot | start-up after the 1 ms ramp | 44.5 µs | at most 10 µs |
+| ff_wcs_cold | peaking time | 31.7 ns | 18.75 to 31.25 ns |
+| ff_wcs_hot | peaking time | 36.5 ns | 18.75 to 31.25 ns |
+| ss_bcs_cold | fold cascode margin | −37.4 mV | at least 0 (own) |
+| sf | fold cascode margin | −11.8 mV | at least 0 (own) |
+
+The supply step misses at every crossing (18 to 101 mV). The peaking-time misses on worst-case
+passives are new and were not traced here.
