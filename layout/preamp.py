@@ -153,12 +153,13 @@ def mos(kit, draw, kind, x0, y0, width, length, fingers, nets, dummies=0):
 
     # gates to a strap over the top
     used = polys[dummies:len(polys) - dummies]
-    draw.box(GATPOLY, used[0][0], top + 0.10, used[-1][1], top + 0.54)
     centres = [(a + b) / 2 for a, b in used]
+    draw.box(GATPOLY, min(used[0][0], centres[0] - 0.18), top + 0.10, max(used[-1][1], centres[-1] + 0.18), top + 0.54)
     for x in centres:
         draw.box(CONT, x - 0.08, top + 0.25, x + 0.08, top + 0.41)
-    draw.box(METAL[1], centres[0] - 0.15, top + 0.20, centres[-1] + 0.15, top + 0.46)
-    draw.box(METAL[2], centres[0] - 0.15, top + 0.20, centres[-1] + 0.15, top + 0.46)
+    reach = max(0.15, 0.2 - (centres[-1] - centres[0]) / 2)
+    draw.box(METAL[1], centres[0] - reach, top + 0.20, centres[-1] + reach, top + 0.46)
+    draw.box(METAL[2], centres[0] - reach, top + 0.20, centres[-1] + reach, top + 0.46)
     for x in sorted(set(centres[::4] + [centres[-1]])):
         draw.via(1, x, top + 0.33)
     draw.connect(gate, centres[-1] + 0.15, top + 0.33, 2)
@@ -170,6 +171,15 @@ def mos(kit, draw, kind, x0, y0, width, length, fingers, nets, dummies=0):
         draw.box(GATPOLY, x - 0.15, y0 - 0.70, x + 0.15, y0 - 0.22)
         draw.box(CONT, x - 0.08, y0 - 0.54, x + 0.08, y0 - 0.38)
     return max(x0 + c for a, b, c, d in kit.geometry(cell, ACTIV))
+
+
+def tap_column(kit, draw, x0, y0, length, down_to):
+    """Upright substrate tie, joined in metal1 to the vss bar at down_to."""
+    cell = kit.cell("ptap1", w=TAP, l=length)
+    draw.cell.add(gdstk.Reference(cell, (x0, y0)))
+    x = x0 + TAP / 2
+    draw.box(METAL[1], x - 0.25, down_to - 0.25, x + 0.25, y0 + length - 0.1)
+    draw.via(1, x, down_to)
 
 
 def tap_strip(kit, draw, kind, x0, y0, length, net):
@@ -289,13 +299,17 @@ def resistors(kit, draw, devices, x0, y0):
     last = x0 + pitch * (len(order) - 1)
     for bars in (below, above):
         for net, y in bars.items():
-            draw.box(METAL[2], x0 - 1.5, y - 0.25, last + 0.5, y + 0.25)
+            draw.box(METAL[2], x0 - 3.2, y - 0.25, last + 2.0, y + 0.25)
             draw.stack(2, 4, x0 - 1.5, y)
             draw.connect(net, x0 - 1.5, y, 4)
     for net, y in gates.items():
         draw.box(METAL[2], x0 - 1.5, y - 0.25, last + 0.5, y + 0.25)
         draw.stack(2, 4, x0 - 1.5, y)
         draw.connect(net, x0 - 1.5, y, 4)
+
+    # substrate ties on both sides of the row
+    tap_column(kit, draw, x0 - 3.2, y0, span, below["vss"])
+    tap_column(kit, draw, last + 1.2, y0, span, below["vss"])
 
     for index, name in enumerate(order):
         x = x0 + pitch * index
@@ -325,7 +339,7 @@ def resistors(kit, draw, devices, x0, y0):
         target = above[second]
         draw.box(METAL[1], pad - 0.15, high, pad + 0.15, target + 0.2)
         draw.via(1, pad, target)
-    return last + 1.0, y0 + span + 5.0
+    return last + 2.0, y0 + span + 5.0
 
 
 def capacitors(kit, draw, devices, x0, y0):
@@ -336,7 +350,7 @@ def capacitors(kit, draw, devices, x0, y0):
     size = devices["xcf"]["w"]
     pitch = size + 2.0
     bottom = {"pz": y0 - 2.2, "in": y0 - 3.4}
-    strap = y0 + size + 2.0
+    strap = y0 + size + 3.0
     last = x0 + pitch * (len(order) - 1) + size
 
     for index, name in enumerate(order):
