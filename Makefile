@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/opal_strip.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup tables test main signoff crossings clean
+.PHONY: setup tables test main signoff crossings clean layout rules
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -26,3 +26,14 @@ clean:
 
 crossings: setup
 	$(PYTHON) -m opal_strip.crossings
+
+# the drawn preamplifier core, the project's own latch-up and wide-metal checks on it, and its picture
+layout: setup
+	$(PYTHON) layout/preamp.py
+
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/preamp_core.gds
+
+doc/layout.png: layout/preamp.py layout/plot.py cells/preamp_core.sp
+	$(PYTHON) layout/preamp.py
+	$(PYTHON) layout/plot.py build/gds/preamp_core.gds $@

@@ -76,13 +76,9 @@ def wide_spacing(layout, top, numbers):
     dbu = layout.dbu
     for name, rules in WIDE.items():
         metal = region(layout, top, numbers, name)
-        if metal.is_empty():
-            continue
         for space, width, run in rules:
             half = int(round(width / 2 / dbu))
             wide = metal.sized(-half).sized(half) & metal
-            if wide.is_empty():
-                continue
             pairs = metal.separation_check(wide, int(round(space / dbu)), min_projection=int(round(run / dbu)) + 1)
             found[f"{name} {space:g} um beside {width:g} um over {run:g} um"] = pairs.count()
     return found
