@@ -342,41 +342,45 @@ def resistors(kit, draw, devices, x0, y0):
     return last + 2.0, y0 + span + 5.0
 
 
-def capacitors(kit, draw, devices, x0, y0):
-    """Cf between the Cpz units, MIM units side by side under one top-plate strap."""
+def capacitors(kit, draw, devices, x0, y0, across=3):
+    """MIM units side by side, Cf among the Cpz units, rows under a top-plate strap each."""
     cpz = sorted(name for name in devices if name.startswith("xcpz"))
-    half = len(cpz) // 2
-    order = cpz[:half] + ["xcf"] + cpz[half:]
-    size = devices["xcf"]["w"]
+    order = cpz[:across // 2] + ["xcf"] + cpz[across // 2:]
+    size = max(devices[name]["w"] for name in order)
+    height = max(devices[name]["l"] for name in order)
     pitch = size + 2.0
-    bottom = {"pz": y0 - 2.2, "in": y0 - 3.4}
-    strap = y0 + size + 3.0
-    last = x0 + pitch * (len(order) - 1) + size
+    last = x0 + pitch * (min(across, len(order)) - 1) + size
 
-    for index, name in enumerate(order):
-        device = devices[name]
-        cell = kit.cell("cmim", w=device["w"], l=device["l"])
-        x = x0 + pitch * index
-        draw.cell.add(gdstk.Reference(cell, (x, y0)))
-        top_net, bottom_net = device["nets"][:2]
-        # bottom plate: a metal5 tab below the plate down to its bar
-        centre = x + device["w"] / 2
-        target = bottom[bottom_net]
-        draw.box(METAL[5], centre - 0.6, target - 0.3, centre + 0.6, y0 - 0.6)
-        draw.via(4, centre - 0.25, target)
-        draw.via(4, centre + 0.25, target)
-        # top plate: topmetal1 up to the strap
-        draw.box(METAL[6], centre - 1.5, y0 + device["l"] - 0.275, centre + 1.5, strap + 1.0)
+    for start in range(0, len(order), across):
+        bottom = {"pz": y0 - 2.2, "in": y0 - 3.4}
+        strap = y0 + height + 3.0
+        for index, name in enumerate(order[start:start + across]):
+            device = devices[name]
+            cell = kit.cell("cmim", w=device["w"], l=device["l"])
+            x = x0 + pitch * index
+            draw.cell.add(gdstk.Reference(cell, (x, y0)))
+            top_net, bottom_net = device["nets"][:2]
+            # bottom plate: a metal5 tab below the plate down to its bar
+            centre = x + device["w"] / 2
+            target = bottom[bottom_net]
+            draw.box(METAL[5], centre - 0.6, target - 0.3, centre + 0.6, y0 - 0.6)
+            draw.via(4, centre - 0.25, target)
+            draw.via(4, centre + 0.25, target)
+            # top plate: topmetal1 up to the strap
+            draw.box(METAL[6], centre - 1.5, y0 + device["l"] - 0.275, centre + 1.5, strap + 1.0)
 
-    for net, y in bottom.items():
-        draw.box(METAL[4], x0 - 1.5, y - 0.3, last, y + 0.3)
-        draw.connect(net, x0 - 1.5, y, 4)
-    draw.box(METAL[6], x0 - 3.0, strap - 1.0, last, strap + 1.0)
-    draw.box(METAL[5], x0 - 3.0, strap - 1.0, x0 - 1.0, strap + 1.0)
-    draw.via(5, x0 - 2.0, strap, size=0.42)
-    draw.stack(4, 5, x0 - 2.0, strap, half=0.6)
-    draw.connect("out", x0 - 2.0, strap, 4)
-    return last, strap + 1.0
+        nets = {device_net for name in order[start:start + across] for device_net in devices[name]["nets"][1:2]}
+        for net in sorted(nets):
+            y = bottom[net]
+            draw.box(METAL[4], x0 - 1.5, y - 0.3, last, y + 0.3)
+            draw.connect(net, x0 - 1.5, y, 4)
+        draw.box(METAL[6], x0 - 3.0, strap - 1.0, last, strap + 1.0)
+        draw.box(METAL[5], x0 - 3.0, strap - 1.0, x0 - 1.0, strap + 1.0)
+        draw.via(5, x0 - 2.0, strap, size=0.42)
+        draw.stack(4, 5, x0 - 2.0, strap, half=0.6)
+        draw.connect("out", x0 - 2.0, strap, 4)
+        y0 = strap + 6.0
+    return last, y0
 
 
 def trunks(draw, x0, order):
