@@ -1,0 +1,89 @@
+# Drawn preamplifier core
+
+The preamplifier core is drawn by layout/preamp.py, which reads every device's w, l and ng (and each
+MIM unit's w and l) from the core's schematic by instance name, so only placement and wiring live in
+the script. The kit's PCells draw the devices, one at a time. `make layout` writes
+build/gds/preamp_core.gds, `make rules` runs the project's own checks on it, and
+`make doc/layout.png` draws the picture.
+
+## Floor plan
+
+Every transistor sits in one column, NMOS at the bottom and PMOS above, with one row of fingers per
+PCell. A device with more fingers than fit in a row is split into rows of nearly equal size, which
+the LVS merges back as parallel devices. The rows are ordered so that the fold node (the drains of
+xm1c and xm2c and the source and well of xm3) and the input's drain (between xm1 and xm1c) join
+neighbouring rows.
+
+| rows, bottom to top | device | fingers a row at the present sizes |
+|---|---|---|
+| 4 | xm4, output sink | 25 |
+| 1 | xm4c | 40 |
+| 1 | xmrep, replica diode | 1 |
+| 2 | xm1, input device, one dummy finger at each end of each row | 70 |
+| 1 | xm1c | 80 |
+| 1 | xm3, folded cascode, in its own n-well on the fold node | 40 |
+| 2 | xm2c | 41 and 42 |
+| 5 | xm2, input-branch source, in the vdd n-well | 50 |
+
+In each row the sources run down to a Metal1 bar, the drains are picked up by a Metal2 bar across
+the middle of the fingers, and a poly strap with a contact on every finger joins the gates over the
+top. Each bar runs on Metal2 to a Metal3 trunk of its net in a channel to the right of the column.
+A P+ substrate tie strip lies under and over every NMOS row, and an N+ well tie strip under and over
+every PMOS row, so no active area is more than about 8 um from a tie.
+
+Rf, the four Rpz units and the four replica units stand upright in one row, with Rf in the middle,
+the Rpz and replica units alternating on either side and a shorted dummy at each end. Substrate ties
+run along both sides of the row, because the units are 40 um long. The six MIM units (Cf in the
+middle of the first row of three) sit above the resistor row. Both blocks reach the trunks on
+Metal4, so they never meet the Metal2 bars of the column.
+
+Every port is labelled on its Metal3 trunk.
+
+## Checks
+
+The kit's DRC deck (run by signoff on one thread) finds no error and the LVS matches. The dummy
+fingers of xm1 and the two dummy units have gate, source and drain on vss and drop out of the
+comparison. layout/rules.py measures the latch-up tie distance (LU.b, 20 um) and the wide-metal
+spacing rules of the kit's deck, with the kit's widths and parallel runs:
+
+| layer | space | beside lines wider than | over a parallel run above |
+|---|---|---|---|
+| Metal1 | 0.22 um | 0.3 um | 1 um |
+| Metal1 | 0.6 um | 10 um | 10 um |
+| Metal2 to Metal5 | 0.24 um | 0.39 um | 1 um |
+| Metal2 to Metal5 | 0.6 um | 10 um | 10 um |
+| TopMetal2 | 5 um | 5 um | 50 um |
+
+A tie is P+ active outside every n-well that carries a contact. The distance is taken by an
+octagonal sizing of the ties, as in the kit's deck.
+
+## Failures on the way
+
+The first drawing had four DRC faults. The single-finger replica's gate strap was 0.3 um long and
+broke the Metal1 area rule (M1.d), so the strap is now at least 0.4 um long. The poly strap ended
+at the last 0.25 um finger's edge and left 0.045 um around the end contact (Cnt.d), so it now runs
+0.1 um past the end contacts. The resistor row had no tie within 20 um of the middle of its units
+(LU.b, 11 places, also found by layout/rules.py), which the tie columns beside the row mend. The
+TopMetal1 strap over the MIM units was 1.3 um from their top plates (TM1.b), and now sits 2.3 um
+away.
+
+## Extracted against schematic
+
+The finger-to-finger Metal1 coupling of the PCells is most of the wiring capacitance on the fold
+node (about 64 fF to the input's drain in xm1c and 67 fF to xm2c's source in xm2c, at tt), which the
+schematic does not hold. Fewer, wider fingers in xm1c, xm2c and xm3 would lower it.
+
+| figure at tt | schematic | extracted core |
+|---|---|---|
+| gain at the shaper output | 21.84 mV/fC | 20.57 mV/fC |
+| peaking time | 23.59 ns | 24.48 ns |
+| ENC | 816.8 e rms | 847.6 e rms |
+
+## Output step of the core
+
+The row of the core's own configuration is the preamplifier's output step per unit charge at
+10 pF. It reads 7.10 mV/fC on the schematic at tt (6.38 at ss_hot to 7.55 at ff_cold), not the
+10 mV/fC of 100 fF alone. Holding vgf with 10 pF in a scratch copy raised it to 7.98 mV/fC, so
+about a tenth of the loss is charge that reaches the output through the gate-channel capacitance of
+Rf while vgf follows, and the rest is the finite loop gain at 10 pF. The row is set at 5.5 to
+8.5 mV/fC, which holds the corners with room for the extraction's 4 % loss.
