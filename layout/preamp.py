@@ -1,11 +1,12 @@
+import math
 import os
 import re
 import sys
 import tempfile
 from pathlib import Path
 
-os.environ.setdefault("PYTHONPYCACHEPREFIX", tempfile.mkdtemp(prefix="pycache"))
-sys.dont_write_bytecode = True
+# compiled kit modules go to a temporary folder, never into the kit or the repository
+sys.pycache_prefix = os.environ.get("PYTHONPYCACHEPREFIX") or os.path.join(tempfile.gettempdir(), "preamp-pycache")
 
 import gdstk
 
@@ -201,72 +202,60 @@ def split(fingers, most):
 
 # blocks
 
-def transistors(kit, draw, devices, column):
-    """Every transistor of the amplifier in one column, NMOS below and PMOS above."""
-    y = 0.0
-    right = 0.0
-
-    def row(name, most, kind, dummies=0):
-        nonlocal y, right
-        device = devices[name]
-        drain, gate, source, _ = device["nets"]
-        ng = int(device.get("ng", 1))
-        finger = device["w"] / ng
-        for count in split(ng, most):
-            y += 0.62 + ROW_GAP
-            end = mos(kit, draw, kind, column, y, finger, device["l"], count, (gate, source, drain), dummies)
-            right = max(right, end)
-            y += finger + 0.54 + ROW_GAP
-            yield
-
-    def ptap():
-        nonlocal y
-        tap_strip(kit, draw, "ptap1", column - 2.0, y, WIDTH + 4.0, "vss")
-        y += TAP
-
-    def ntap(net):
-        nonlocal y
-        tap_strip(kit, draw, "ntap1", column - 2.0, y, WIDTH + 4.0, net)
-        y += TAP
-
-    # substrate ties between every NMOS row
-    nmos = [("xm4", 30, 0), ("xm4c", 60, 0), ("xmrep", 60, 0), ("xm1", 70, 1), ("xm1c", 80, 0)]
-    ptap()
-    for name, most, dummies in nmos:
-        for _ in row(name, most, "nmos", dummies):
-            ptap()
-    nmos_top = y
-
-    # folded cascode in a well of its own on the fold node
-    y += 3.0
-    well = y
-    ntap("fold")
-    for _ in row("xm3", 80, "pmos"):
-        ntap("fold")
-    draw.box(NWELL, column - 3.0, well - 1.0, column + WIDTH + 3.0, y + 1.0)
-
-    # source and its cascode in the vdd well
-    y += 4.0
-    well = y
-    ntap("vdd")
-    for name in ("xm2c", "xm2"):
-        for _ in row(name, 50, "pmos"):
-            ntap("vdd")
-    draw.box(NWELL, column - 3.0, well - 1.0, column + WIDTH + 3.0, y + 1.0)
-    return nmos_top, y
+# placement, bottom to top: fingers a row at most, dummy fingers at each end of a row
+GROUPS = [
+    ("ptap1", [("xm4", 30, 0), ("xm4c", 60, 0), ("xmrep", 60, 0), ("xm1", 70, 1), ("xm1c", 80, 0)]),
+    ("ntap1", [("xm3", 80, 0)]),
+    ("ntap1", [("xm2c", 50, 0), ("xm2", 50, 0)]),
+]
 
 
-def width_of(kit, devices):
+def rows_of(device, most):
+    ng = int(device.get("ng", 1))
+    return device["w"] / ng, split(ng, most)
+
+
+def column_width(kit, devices):
     widest = 0.0
-    table = [("xm4", 30, "nmos", 0), ("xm4c", 60, "nmos", 0), ("xmrep", 60, "nmos", 0), ("xm1", 70, "nmos", 1),
-             ("xm1c", 80, "nmos", 0), ("xm3", 80, "pmos", 0), ("xm2c", 50, "pmos", 0), ("xm2", 50, "pmos", 0)]
-    for name, most, kind, dummies in table:
-        device = devices[name]
-        ng = int(device.get("ng", 1))
-        count = max(split(ng, most)) + 2 * dummies
-        pitch = device["l"] + (0.38 if device["l"] >= 0.5 else 0.38)
-        widest = max(widest, count * pitch + 0.5)
+    for _, placed in GROUPS:
+        for name, most, dummies in placed:
+            device = devices[name]
+            finger, counts = rows_of(device, most)
+            kind = "pmos" if "pmos" in device["model"] else "nmos"
+            for count in set(counts):
+                cell = kit.cell(kind, w=finger * (count + 2 * dummies), l=device["l"], ng=count + 2 * dummies)
+                widest = max(widest, max(c for a, b, c, d in kit.geometry(cell, ACTIV)))
     return widest
+
+
+def transistors(kit, draw, devices, column, width):
+    """Every transistor of the amplifier in one column, NMOS below and PMOS above, a tie strip
+    under and over every row."""
+    y = 0.0
+    for tie, placed in GROUPS:
+        body = {devices[name]["nets"][3] for name, _, _ in placed}
+        if len(body) != 1:
+            sys.exit(f"one tie net a group, not {' '.join(sorted(body))}")
+        body = body.pop()
+        well = y
+        tap_strip(kit, draw, tie, column - 2.0, y, width + 4.0, body)
+        y += TAP
+        for name, most, dummies in placed:
+            device = devices[name]
+            drain, gate, source, _ = device["nets"]
+            kind = "pmos" if "pmos" in device["model"] else "nmos"
+            finger, counts = rows_of(device, most)
+            for count in counts:
+                y += 0.62 + ROW_GAP
+                mos(kit, draw, kind, column, y, finger, device["l"], count, (gate, source, drain), dummies)
+                y += finger + 0.54 + ROW_GAP
+                tap_strip(kit, draw, tie, column - 2.0, y, width + 4.0, body)
+                y += TAP
+        if tie == "ntap1":
+            draw.box(NWELL, column - 3.0, well - 1.0, column + width + 3.0, y + 1.0)
+            y += 1.0
+        y += 3.0
+    return y
 
 
 def resistors(kit, draw, devices, x0, y0):
@@ -281,22 +270,25 @@ def resistors(kit, draw, devices, x0, y0):
     half = len(others) // 2
     order = ["dummy"] + others[:half] + rf + others[half:] + ["dummy"]
 
-    unit = devices[rf[0]]
-    length, width = unit["l"], unit["w"]
-    cell = kit.cell("nmos", w=width, l=length, ng=1)
-    active = kit.geometry(cell, ACTIV)
-    poly = kit.geometry(cell, GATPOLY)[0]
-    ends = sorted((a + c) / 2 for a, b, c, d in active)
-    ends = ends[0], ends[-1]
-    span = max(c for a, b, c, d in active)
-    pitch = 2.4
-    tab = poly[3] + 0.5
+    def unit(name):
+        device = devices[rf[0] if name == "dummy" else name]
+        cell = kit.cell("nmos", w=device["w"], l=device["l"], ng=1)
+        centres = sorted((a + c) / 2 for a, b, c, d in kit.geometry(cell, ACTIV))
+        return cell, centres[0], centres[-1], kit.geometry(cell, GATPOLY)[0][3]
 
-    # bars: below for the first terminal, above for the second, gates across the middle
-    below = {"out": y0 - 1.6, "vgf": y0 - 2.8, "vss": y0 - 4.0}
-    above = {"in": y0 + span + 1.6, "pz": y0 + span + 2.8, "rep": y0 + span + 4.0}
-    gates = {"vgf": y0 + span / 2, "vss": y0 + span / 4}
+    span = max(unit(name)[2] for name in order) + 0.15
+    pitch = 2.4
     last = x0 + pitch * (len(order) - 1)
+    units = [devices[name]["nets"] for name in order if name != "dummy"]
+
+    # bars: below for the drains, above for the sources, gates across the middle
+    def spread(nets, start, step):
+        return {net: start + step * index for index, net in enumerate(dict.fromkeys(nets))}
+
+    below = spread([nets[0] for nets in units] + ["vss"], y0 - 1.6, -1.2)
+    above = spread([nets[2] for nets in units], y0 + span + 1.6, 1.2)
+    gates = spread([nets[1] for nets in units], y0 + span / 2, 1.2)
+    gates["vss"] = y0 + span / 4
     for bars in (below, above):
         for net, y in bars.items():
             draw.box(METAL[2], x0 - 3.2, y - 0.25, last + 2.0, y + 0.25)
@@ -313,33 +305,34 @@ def resistors(kit, draw, devices, x0, y0):
 
     for index, name in enumerate(order):
         x = x0 + pitch * index
+        cell, low, high, edge = unit(name)
+        low, high = y0 + low, y0 + high
+        if name == "dummy":
+            drain, gate, source = "vss", "vss", None
+        else:
+            drain, gate, source, _ = devices[name]["nets"]
+
         # turned upright: the device's length runs up the row
-        draw.cell.add(gdstk.Reference(cell, (x, y0), rotation=1.5707963267948966))
-        gate_y = y0 + (span / 4 if name == "dummy" else span / 2)
-        tab_x = x - tab
-        draw.box(GATPOLY, x - poly[3] + 0.1, gate_y - 0.2, tab_x - 0.2, gate_y + 0.2)
+        draw.cell.add(gdstk.Reference(cell, (x, y0), rotation=math.pi / 2))
+        gate_y = gates[gate]
+        tab_x = x - edge - 0.5
+        draw.box(GATPOLY, x - edge + 0.1, gate_y - 0.2, tab_x - 0.2, gate_y + 0.2)
         draw.box(CONT, tab_x - 0.08, gate_y - 0.08, tab_x + 0.08, gate_y + 0.08)
         draw.box(METAL[1], tab_x - 0.2, gate_y - 0.2, tab_x + 0.2, gate_y + 0.2)
         draw.via(1, tab_x, gate_y)
-        low, high = y0 + ends[0], y0 + ends[1]
+
         pad = x - 0.15
         draw.box(METAL[1], pad - 0.15, low - 0.2, pad + 0.15, low + 0.2)
         draw.box(METAL[1], pad - 0.15, high - 0.2, pad + 0.15, high + 0.2)
-        if name == "dummy":
-            # shorted: both ends and the gate on vss
+        draw.box(METAL[1], pad - 0.15, below[drain] - 0.2, pad + 0.15, low)
+        draw.via(1, pad, below[drain])
+        if source is None:
+            # dummy: shorted, both ends and the gate on vss
             draw.box(METAL[1], pad - 0.15, low, pad + 0.15, high)
-            first, second = "vss", None
         else:
-            first, _, second, _ = devices[name]["nets"]
-        target = below[first]
-        draw.box(METAL[1], pad - 0.15, target - 0.2, pad + 0.15, low)
-        draw.via(1, pad, target)
-        if second is None:
-            continue
-        target = above[second]
-        draw.box(METAL[1], pad - 0.15, high, pad + 0.15, target + 0.2)
-        draw.via(1, pad, target)
-    return last + 2.0, y0 + span + 5.0
+            draw.box(METAL[1], pad - 0.15, high, pad + 0.15, above[source] + 0.2)
+            draw.via(1, pad, above[source])
+    return last + 2.0, max(above.values()) + 1.0
 
 
 def capacitors(kit, draw, devices, x0, y0, across=3):
@@ -351,35 +344,38 @@ def capacitors(kit, draw, devices, x0, y0, across=3):
     pitch = size + 2.0
     last = x0 + pitch * (min(across, len(order)) - 1) + size
 
+    tops = {devices[name]["nets"][0] for name in order}
+    if len(tops) != 1:
+        sys.exit(f"the MIM units' top plates are on {' '.join(sorted(tops))}, not one net")
+    top_net = tops.pop()
     for start in range(0, len(order), across):
-        bottom = {"pz": y0 - 2.2, "in": y0 - 3.4}
+        row = order[start:start + across]
+        plates = dict.fromkeys(devices[name]["nets"][1] for name in row)
+        bottom = {net: y0 - 2.2 - 1.2 * index for index, net in enumerate(plates)}
         strap = y0 + height + 3.0
-        for index, name in enumerate(order[start:start + across]):
+        for index, name in enumerate(row):
             device = devices[name]
             cell = kit.cell("cmim", w=device["w"], l=device["l"])
             x = x0 + pitch * index
             draw.cell.add(gdstk.Reference(cell, (x, y0)))
-            top_net, bottom_net = device["nets"][:2]
             # bottom plate: a metal5 tab below the plate down to its bar
             centre = x + device["w"] / 2
-            target = bottom[bottom_net]
+            target = bottom[device["nets"][1]]
             draw.box(METAL[5], centre - 0.6, target - 0.3, centre + 0.6, y0 - 0.6)
             draw.via(4, centre - 0.25, target)
             draw.via(4, centre + 0.25, target)
             # top plate: topmetal1 up to the strap
             draw.box(METAL[6], centre - 1.5, y0 + device["l"] - 0.275, centre + 1.5, strap + 1.0)
 
-        nets = {device_net for name in order[start:start + across] for device_net in devices[name]["nets"][1:2]}
-        for net in sorted(nets):
-            y = bottom[net]
+        for net, y in bottom.items():
             draw.box(METAL[4], x0 - 1.5, y - 0.3, last, y + 0.3)
             draw.connect(net, x0 - 1.5, y, 4)
         draw.box(METAL[6], x0 - 3.0, strap - 1.0, last, strap + 1.0)
         draw.box(METAL[5], x0 - 3.0, strap - 1.0, x0 - 1.0, strap + 1.0)
         draw.via(5, x0 - 2.0, strap, size=0.42)
         draw.stack(4, 5, x0 - 2.0, strap, half=0.6)
-        draw.connect("out", x0 - 2.0, strap, 4)
-        y0 = strap + 6.0
+        draw.connect(top_net, x0 - 2.0, strap, 4)
+        y0 = strap + 4.0 + 1.2 * across
     return last, y0
 
 
@@ -405,36 +401,43 @@ def trunks(draw, x0, order):
 PORTS = "vdd vss in gate out pz fold gfilt gcfilt g1c g3 nc nd vgf rep".split()
 
 
-def main():
+PORTS = "vdd vss in gate out pz fold gfilt gcfilt g1c g3 nc nd vgf rep".split()
+
+# trunk order, left to right; nets not listed follow
+TRUNKS = ["vss", "snk", "nc", "nd", "out", "rep", "gate", "src1", "g1c", "fold", "g3",
+          "gcfilt", "src", "gfilt", "vdd", "in", "pz", "vgf"]
+
+
+def main(output):
     devices = read_devices(ROOT / "cells/preamp_core.sp")
+    placed = {name for _, group in GROUPS for name, _, _ in group}
+    placed |= {name for name in devices if re.match(r"x(rf|rpz|rfr|cf|cpz)\d*$", name)}
+    if unplaced := sorted(set(devices) - placed):
+        sys.exit(f"no place in the layout for {' '.join(unplaced)}")
+
     library = gdstk.Library("preamp_core", unit=1e-6, precision=1e-9)
     kit = Kit(library)
-    top = gdstk.Cell("preamp_core")
-    library.add(top)
+    top = library.new_cell("preamp_core")
     draw = Drawing(top)
 
-    global WIDTH
-    WIDTH = width_of(kit, devices)
-    nmos_top, height = transistors(kit, draw, devices, 3.0)
-    nets = ["vss", "snk", "nc", "nd", "out", "rep", "gate", "src1", "g1c", "fold", "g3",
-            "gcfilt", "src", "gfilt", "vdd", "in", "pz", "vgf"]
-    channel = 3.0 + WIDTH + 5.0
-    blocks = channel + TRUNK_PITCH * len(nets) + 3.0
-    _, resistor_top = resistors(kit, draw, devices, blocks + 2.0, 6.0)
-    capacitors(kit, draw, devices, blocks + 2.0, resistor_top + 6.0)
+    width = column_width(kit, devices)
+    transistors(kit, draw, devices, 3.0, width)
+    every = {net for device in devices.values() for net in device["nets"]}
+    nets = TRUNKS + sorted(every - set(TRUNKS))
+    channel = 3.0 + width + 5.0
+    blocks = channel + TRUNK_PITCH * len(nets) + 5.0
+    _, resistor_top = resistors(kit, draw, devices, blocks, 6.0)
+    capacitors(kit, draw, devices, blocks, resistor_top + 6.0)
     trunks(draw, channel, nets)
 
-    internal = set(nets) - set(PORTS)
-    missing = [net for net in PORTS if net not in draw.points]
-    if missing:
+    if missing := [net for net in PORTS if net not in draw.points]:
         sys.exit(f"no wire drawn for the ports {' '.join(missing)}")
-    del internal
 
-    output = ROOT / "build/gds/preamp_core.gds"
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(output)
-    print(f"wrote {output.relative_to(ROOT)}: {top.bounding_box()[1][0]:.1f} x {top.bounding_box()[1][1]:.1f} um")
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"wrote {output}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
 
 
 if __name__ == "__main__":
-    main()
+    main(Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/gds/preamp_core.gds")
