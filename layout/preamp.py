@@ -15,12 +15,12 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayo
 sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
 
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
 
-ACTIV, GATPOLY, PSD, CONT, NWELL = (1, 0), (5, 0), (14, 0), (6, 0), (31, 0)
+ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
-TEXT = {3: (30, 25), 4: (50, 25)}
+LABEL = (30, 25)
 
 TRUNK_PITCH = 1.4
 TRUNK_WIDTH = 0.6
@@ -73,7 +73,7 @@ class Kit:
             for shape in source.shapes(index).each():
                 if shape.is_text():
                     continue
-                points = [(p.x * 1e-3, p.y * 1e-3) for p in shape.polygon.each_point_hull()]
+                points = [(p.x * self.layout.dbu, p.y * self.layout.dbu) for p in shape.polygon.each_point_hull()]
                 target.add(gdstk.Polygon(points, info.layer, info.datatype))
         self.library.add(target)
         self.cells[key] = target
@@ -171,7 +171,6 @@ def mos(kit, draw, kind, x0, y0, width, length, fingers, nets, dummies=0):
         draw.box(GATPOLY, a, y0 - 0.70, b, y0)
         draw.box(GATPOLY, x - 0.15, y0 - 0.70, x + 0.15, y0 - 0.22)
         draw.box(CONT, x - 0.08, y0 - 0.54, x + 0.08, y0 - 0.38)
-    return max(x0 + c for a, b, c, d in kit.geometry(cell, ACTIV))
 
 
 def tap_column(kit, draw, x0, y0, length, down_to):
@@ -395,7 +394,7 @@ def trunks(draw, x0, order):
             else:
                 draw.box(METAL[4], min(end_x, x - 0.4), y - 0.3, max(end_x, x) + 0.05, y + 0.3)
                 draw.via(3, x, y)
-        draw.cell.add(gdstk.Label(net, (x, (min(ys) + max(ys)) / 2), layer=TEXT[3][0], texttype=TEXT[3][1]))
+        draw.cell.add(gdstk.Label(net, (x, (min(ys) + max(ys)) / 2), layer=LABEL[0], texttype=LABEL[1]))
 
 
 PORTS = "vdd vss in gate out pz fold gfilt gcfilt g1c g3 nc nd vgf rep".split()

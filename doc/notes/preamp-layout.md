@@ -29,7 +29,8 @@ In each row the sources run down to a Metal1 bar, the drains are picked up by a 
 the middle of the fingers, and a poly strap with a contact on every finger joins the gates over the
 top. Each bar runs on Metal2 to a Metal3 trunk of its net in a channel to the right of the column.
 A P+ substrate tie strip lies under and over every NMOS row, and an N+ well tie strip under and over
-every PMOS row, so no active area is more than about 8 um from a tie.
+every PMOS row, so no active area is more than about 6 um from a tie. The core measures
+136 by 231 um (31,500 um²).
 
 Rf, the four Rpz units and the four replica units stand upright in one row, with Rf in the middle,
 the Rpz and replica units alternating on either side and a shorted dummy at each end. Substrate ties
@@ -70,14 +71,24 @@ away.
 ## Extracted against schematic
 
 The finger-to-finger Metal1 coupling of the PCells is most of the wiring capacitance on the fold
-node (about 64 fF to the input's drain in xm1c and 67 fF to xm2c's source in xm2c, at tt), which the
-schematic does not hold. Fewer, wider fingers in xm1c, xm2c and xm3 would lower it.
+node, which the schematic does not hold. Magic finds 243 fF on the fold node (67 fF to xm2c's
+source, 64 fF to the input's drain, 37 fF to the output) and 203 fF on the input's drain (89 fF to
+vss, 37 fF to the input gate). Fewer, wider fingers in xm1c, xm2c and xm3 would lower it.
 
-| figure at tt | schematic | extracted core |
-|---|---|---|
-| gain at the shaper output | 21.84 mV/fC | 20.57 mV/fC |
-| peaking time | 23.59 ns | 24.48 ns |
-| ENC | 816.8 e rms | 847.6 e rms |
+| figure | corner | schematic | extracted core |
+|---|---|---|---|
+| gain at the shaper output | tt | 21.84 mV/fC | 20.81 mV/fC |
+| peaking time | tt | 23.59 ns | 24.33 ns |
+| ENC | tt | 816.8 e rms | 842.9 e rms |
+| phase margin, preamplifier at 10 pF | ff_cold | 113.2 deg | 113.8 deg |
+| phase margin, preamplifier at 1 pF | ff_cold | 93.6 deg | 94.2 deg |
+
+The phase margins were taken on the drawing before the trunk channel and row gaps were narrowed,
+and the other figures on the drawing as it stands.
+
+The extracted core holds 755 devices, one a finger, against 28 in the schematic, so each bench runs
+about ten times longer on it (51 s against 5 s for the pulse bench at tt, and about 15 minutes
+against 10 s for the stability bench at ff_cold).
 
 ## Output step of the core
 
