@@ -80,21 +80,29 @@ vss, 37 fF to the input gate). Fewer, wider fingers in xm1c, xm2c and xm3 would 
 | gain at the shaper output | tt | 21.84 mV/fC | 20.81 mV/fC |
 | peaking time | tt | 23.59 ns | 24.33 ns |
 | ENC | tt | 816.8 e rms | 842.9 e rms |
-| phase margin, preamplifier at 10 pF | ff_cold | 113.2 deg | 113.8 deg |
-| phase margin, preamplifier at 1 pF | ff_cold | 93.6 deg | 94.2 deg |
-
-The phase margins were taken on the drawing before the trunk channel and row gaps were narrowed,
-and the other figures on the drawing as it stands.
+| phase margin, preamplifier at 10 pF | ff_cold | 113.2 deg | 114.0 deg |
+| phase margin, preamplifier at 1 pF | ff_cold | 93.6 deg | 94.9 deg |
+| phase margin, first low-pass stage | ff_cold | 61.48 deg | 61.50 deg |
 
 The extracted core holds 755 devices, one a finger, against 28 in the schematic, so each bench runs
-about ten times longer on it (51 s against 5 s for the pulse bench at tt, and about 15 minutes
-against 10 s for the stability bench at ff_cold).
+about ten times longer on it (51 s against 5 s for the pulse bench at tt, and 2.5 minutes against
+10 s for the stability bench at ff_cold).
 
 ## Output step of the core
 
 The row of the core's own configuration is the preamplifier's output step per unit charge at
-10 pF. It reads 7.10 mV/fC on the schematic at tt (6.38 at ss_hot to 7.55 at ff_cold), not the
-10 mV/fC of 100 fF alone. Holding vgf with 10 pF in a scratch copy raised it to 7.98 mV/fC, so
-about a tenth of the loss is charge that reaches the output through the gate-channel capacitance of
-Rf while vgf follows, and the rest is the finite loop gain at 10 pF. The row is set at 5.5 to
-8.5 mV/fC, which holds the corners with room for the extraction's 4 % loss.
+10 pF. It does not reach the 10 mV/fC of 100 fF alone:
+
+| corner | schematic | extracted core |
+|---|---|---|
+| tt | 7.10 mV/fC | 6.88 mV/fC |
+| ss_cold | 6.41 mV/fC | 6.23 mV/fC |
+| ss_hot | 6.38 mV/fC | 6.18 mV/fC |
+| ff_cold | 7.55 mV/fC | 7.32 mV/fC |
+| ff_hot | 7.04 mV/fC | 6.76 mV/fC |
+
+Holding vgf with 10 pF in a scratch copy raised the schematic's figure at tt to 7.98 mV/fC, so
+about a third of the loss is charge that reaches the output through the gate-channel capacitance
+of Rf while vgf follows. The rest was not split further, and the finite loop gain at 10 pF and the
+reset's decay during the 20 ns rise are the likely parts. The row is set at 5.5 to
+8.5 mV/fC, which holds every corner of the extracted core with 0.7 mV/fC of margin at ss_hot.
