@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/opal_strip.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup tables test main signoff crossings clean layout rules
+.PHONY: setup tables test main signoff crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -28,6 +28,8 @@ crossings: setup
 	$(PYTHON) -m opal_strip.crossings
 
 # the drawn preamplifier core, the project's own latch-up and wide-metal checks on it, and its picture
+.PHONY: layout rules
+
 layout: setup
 	$(PYTHON) layout/preamp.py
 
