@@ -10,7 +10,7 @@ rules = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(rules)
 
 ACTIV, PSD, NWELL, CONT = (1, 0), (14, 0), (31, 0), (6, 0)
-METAL1, METAL2, METAL5, TOPMETAL2 = (8, 0), (10, 0), (67, 0), (134, 0)
+METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL2 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (134, 0)
 
 
 def box(cell, layer, x0, y0, x1, y1):
@@ -97,6 +97,17 @@ def lines(layer, wide, space, run, narrow=0.2, length=None):
     (METAL2, "Metal2 0.24", 0.5, 0.23, 5.0, 1),
     (METAL2, "Metal2 0.24", 0.5, 0.23, 0.9, 0),
     (METAL2, "Metal2 0.24", 0.38, 0.23, 5.0, 0),
+    (METAL2, "Metal2 0.6", 11.0, 0.61, 11.0, 0),
+    (METAL2, "Metal2 0.6", 11.0, 0.59, 11.0, 1),
+    (METAL3, "Metal3 0.24", 0.5, 0.25, 5.0, 0),
+    (METAL3, "Metal3 0.24", 0.5, 0.23, 5.0, 1),
+    (METAL3, "Metal3 0.6", 11.0, 0.61, 11.0, 0),
+    (METAL3, "Metal3 0.6", 11.0, 0.59, 11.0, 1),
+    (METAL4, "Metal4 0.24", 0.5, 0.25, 5.0, 0),
+    (METAL4, "Metal4 0.24", 0.5, 0.23, 5.0, 1),
+    (METAL4, "Metal4 0.6", 11.0, 0.61, 11.0, 0),
+    (METAL4, "Metal4 0.6", 11.0, 0.59, 11.0, 1),
+    (METAL5, "Metal5 0.24", 0.5, 0.25, 1.2, 0),
     (METAL5, "Metal5 0.24", 0.5, 0.23, 1.2, 1),
     (METAL5, "Metal5 0.6", 11.0, 0.59, 9.0, 0),
     (METAL5, "Metal5 0.6", 11.0, 0.59, 11.0, 1),
