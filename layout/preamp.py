@@ -284,19 +284,26 @@ def resistors(kit, draw, devices, x0, y0):
     def spread(nets, start, step):
         return {net: start + step * index for index, net in enumerate(dict.fromkeys(nets))}
 
+    # the input bar goes outermost, beside the quiet replica bar, since any coupling from it to
+    # out or pz adds to Cf
+    sources = [nets[2] for nets in units if nets[2] != devices[rf[0]]["nets"][2]]
     below = spread([nets[0] for nets in units] + ["vss"], y0 - 1.6, -1.2)
-    above = spread([nets[2] for nets in units], y0 + span + 1.6, 1.2)
+    above = spread(sources + [devices[rf[0]]["nets"][2]], y0 + span + 1.6, 1.2)
     gates = spread([nets[1] for nets in units], y0 + span / 2, 1.2)
     gates["vss"] = y0 + span / 4
-    for bars in (below, above):
+
+    # each bar reaches only as far as its farthest unit
+    reach = {}
+    for index, name in enumerate(order):
+        nets = ("vss", "vss", "vss") if name == "dummy" else devices[name]["nets"][:3]
+        for key, net in zip(("below", "gates", "above"), nets):
+            reach[key, net] = x0 + pitch * index
+    reach["below", "vss"] = last + 1.2 + TAP
+    for key, bars in (("below", below), ("above", above), ("gates", gates)):
         for net, y in bars.items():
-            draw.box(METAL[2], x0 - 3.2, y - 0.25, last + 2.0, y + 0.25)
+            draw.box(METAL[2], x0 - 3.2, y - 0.25, reach[key, net] + 0.2, y + 0.25)
             draw.stack(2, 4, x0 - 1.5, y)
             draw.connect(net, x0 - 1.5, y, 4)
-    for net, y in gates.items():
-        draw.box(METAL[2], x0 - 1.5, y - 0.25, last + 0.5, y + 0.25)
-        draw.stack(2, 4, x0 - 1.5, y)
-        draw.connect(net, x0 - 1.5, y, 4)
 
     # substrate ties on both sides of the row
     tap_column(kit, draw, x0 - 3.2, y0, span, below["vss"])
@@ -350,7 +357,8 @@ def capacitors(kit, draw, devices, x0, y0, across=3):
     for start in range(0, len(order), across):
         row = order[start:start + across]
         plates = dict.fromkeys(devices[name]["nets"][1] for name in row)
-        bottom = {net: y0 - 2.2 - 1.2 * index for index, net in enumerate(plates)}
+        bottom = {net: y0 - 2.2 - 3.0 * index for index, net in enumerate(plates)}
+        reach = {}
         strap = y0 + height + 3.0
         for index, name in enumerate(row):
             device = devices[name]
@@ -363,18 +371,19 @@ def capacitors(kit, draw, devices, x0, y0, across=3):
             draw.box(METAL[5], centre - 0.6, target - 0.3, centre + 0.6, y0 - 0.6)
             draw.via(4, centre - 0.25, target)
             draw.via(4, centre + 0.25, target)
+            reach[device["nets"][1]] = centre + 0.6
             # top plate: topmetal1 up to the strap
             draw.box(METAL[6], centre - 1.5, y0 + device["l"] - 0.275, centre + 1.5, strap + 1.0)
 
         for net, y in bottom.items():
-            draw.box(METAL[4], x0 - 1.5, y - 0.3, last, y + 0.3)
+            draw.box(METAL[4], x0 - 1.5, y - 0.3, reach[net], y + 0.3)
             draw.connect(net, x0 - 1.5, y, 4)
         draw.box(METAL[6], x0 - 3.0, strap - 1.0, last, strap + 1.0)
         draw.box(METAL[5], x0 - 3.0, strap - 1.0, x0 - 1.0, strap + 1.0)
         draw.via(5, x0 - 2.0, strap, size=0.42)
         draw.stack(4, 5, x0 - 2.0, strap, half=0.6)
         draw.connect(top_net, x0 - 2.0, strap, 4)
-        y0 = strap + 4.0 + 1.2 * across
+        y0 = strap + 4.0 + 3.0 * across
     return last, y0
 
 
@@ -402,9 +411,10 @@ PORTS = "vdd vss in gate out pz fold gfilt gcfilt g1c g3 nc nd vgf rep".split()
 
 PORTS = "vdd vss in gate out pz fold gfilt gcfilt g1c g3 nc nd vgf rep".split()
 
-# trunk order, left to right; nets not listed follow
-TRUNKS = ["vss", "snk", "nc", "nd", "out", "rep", "gate", "src1", "g1c", "fold", "g3",
-          "gcfilt", "src", "gfilt", "vdd", "in", "pz", "vgf"]
+# trunk order, left to right; nets not listed follow. The input's trunk sits last, beside the quiet
+# replica, and away from out and pz
+TRUNKS = ["vss", "snk", "nc", "nd", "out", "pz", "vgf", "gate", "src1", "g1c", "fold", "g3",
+          "gcfilt", "src", "gfilt", "vdd", "rep", "in"]
 
 
 def main(output):
