@@ -38,6 +38,12 @@ run along both sides of the row, because the units are 40 um long. The six MIM u
 middle of the first row of three) sit above the resistor row. Both blocks reach the trunks on
 Metal4, so they never meet the Metal2 bars of the column.
 
+Any capacitance from the input to out or pz adds to Cf. The input's bars therefore lie outermost,
+beside the replica's, and reach only as far as Rf and Cf, the MIM bars are 3 um apart, and the
+input's trunk is the last one, beside the replica's. This took the input's coupling to pz from 5.2
+to 2.1 fF and raised the core's step at tt from 6.88 to 6.91 mV/fC. Taking every wiring
+capacitor out of the earlier extraction gave 7.02 mV/fC, and the schematic gives 7.10 mV/fC.
+
 Every port is labelled on its Metal3 trunk.
 
 ## Checks
@@ -77,16 +83,22 @@ vss, 37 fF to the input gate). Fewer, wider fingers in xm1c, xm2c and xm3 would 
 
 | figure | corner | schematic | extracted core |
 |---|---|---|---|
-| gain at the shaper output | tt | 21.84 mV/fC | 20.81 mV/fC |
-| peaking time | tt | 23.59 ns | 24.33 ns |
-| ENC | tt | 816.8 e rms | 842.9 e rms |
-| phase margin, preamplifier at 10 pF | ff_cold | 113.2 deg | 114.0 deg |
-| phase margin, preamplifier at 1 pF | ff_cold | 93.6 deg | 94.9 deg |
+| gain at the shaper output | tt | 21.84 mV/fC | 21.00 mV/fC |
+| peaking time | tt | 23.59 ns | 24.25 ns |
+| ENC | tt | 816.8 e rms | 839.1 e rms |
+| ENC | ss_hot | 965.3 e rms | 993.8 e rms |
+| phase margin, preamplifier at 10 pF | ff_cold | 113.2 deg | 113.9 deg |
+| phase margin, preamplifier at 1 pF | ff_cold | 93.6 deg | 95.1 deg |
 | phase margin, first low-pass stage | ff_cold | 61.48 deg | 61.50 deg |
 
+The ENC at ss_hot is 6 e rms under its 1000 e rms limit on the extracted core, against 35 e rms
+on the schematic. At tt the gain falls by 3.8 % and the ENC rises by 2.7 %, so the rise comes from
+the lower gain and not from more noise.
+
 The extracted core holds 755 devices, one a finger, against 28 in the schematic, so each bench runs
-about ten times longer on it (51 s against 5 s for the pulse bench at tt, and 2.5 minutes against
-10 s for the stability bench at ff_cold).
+about ten times longer on it (51 s against 5 s for the pulse bench at tt, 2.5 minutes against 10 s
+for the stability bench at ff_cold, and 10 minutes against 33 s for the start-up bench at tt,
+which gave 7.22 us against 7.21 us).
 
 ## Output step of the core
 
