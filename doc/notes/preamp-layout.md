@@ -107,11 +107,11 @@ The row of the core's own configuration is the preamplifier's output step per un
 
 | corner | schematic | extracted core |
 |---|---|---|
-| tt | 7.10 mV/fC | 6.88 mV/fC |
-| ss_cold | 6.41 mV/fC | 6.23 mV/fC |
-| ss_hot | 6.38 mV/fC | 6.18 mV/fC |
-| ff_cold | 7.55 mV/fC | 7.32 mV/fC |
-| ff_hot | 7.04 mV/fC | 6.76 mV/fC |
+| tt | 7.10 mV/fC | 6.91 mV/fC |
+| ss_cold | 6.41 mV/fC | 6.25 mV/fC |
+| ss_hot | 6.38 mV/fC | 6.19 mV/fC |
+| ff_cold | 7.55 mV/fC | 7.35 mV/fC |
+| ff_hot | 7.04 mV/fC | 6.79 mV/fC |
 
 Holding vgf with 10 pF in a scratch copy raised the schematic's figure at tt to 7.98 mV/fC, so
 about a third of the loss is charge that reaches the output through the gate-channel capacitance
