@@ -406,10 +406,6 @@ def trunks(draw, x0, order):
         draw.cell.add(gdstk.Label(net, (x, (min(ys) + max(ys)) / 2), layer=LABEL[0], texttype=LABEL[1]))
 
 
-PORTS = "vdd vss in gate out pz fold gfilt gcfilt g1c g3 nc nd vgf rep".split()
-
-
-PORTS = "vdd vss in gate out pz fold gfilt gcfilt g1c g3 nc nd vgf rep".split()
 
 # trunk order, left to right; nets not listed follow. The input's trunk sits last, beside the quiet
 # replica, and away from out and pz
@@ -439,7 +435,8 @@ def main(output):
     capacitors(kit, draw, devices, blocks, resistor_top + 6.0)
     trunks(draw, channel, nets)
 
-    if missing := [net for net in PORTS if net not in draw.points]:
+    ports = re.search(r"^\.subckt\s+preamp_core\s+(.*)$", (ROOT / "cells/preamp_core.sp").read_text(), re.M | re.I)
+    if missing := [net for net in ports.group(1).split() if net not in draw.points]:
         sys.exit(f"no wire drawn for the ports {' '.join(missing)}")
 
     output.parent.mkdir(parents=True, exist_ok=True)
