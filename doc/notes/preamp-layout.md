@@ -20,9 +20,9 @@ neighbouring rows.
 | 1 | xm4c | 40 |
 | 1 | xmrep, replica diode | 1 |
 | 2 | xm1, input device, one dummy finger at each end of each row | 70 |
-| 1 | xm1c | 80 |
+| 2 | xm1c | 50 |
 | 1 | xm3, folded cascode, in its own n-well on the fold node | 40 |
-| 2 | xm2c | 41 and 42 |
+| 4 | xm2c | 41 and 42 |
 | 5 | xm2, input-branch source, in the vdd n-well | 50 |
 
 In each row the sources run down to a Metal1 bar, the drains are picked up by a Metal2 bar across
@@ -30,7 +30,7 @@ the middle of the fingers, and a poly strap with a contact on every finger joins
 top. Each bar runs on Metal2 to a Metal3 trunk of its net in a channel to the right of the column.
 A P+ substrate tie strip lies under and over every NMOS row, and an N+ well tie strip under and over
 every PMOS row, so no active area is more than about 6 um from a tie. The core measures
-136 by 231 um (31,500 um²).
+136 by 270 um (36,900 um²).
 
 Rf, the four Rpz units and the four replica units stand upright in one row, with Rf in the middle,
 the Rpz and replica units alternating on either side and a shorted dummy at each end. Substrate ties
@@ -41,8 +41,8 @@ Metal4, so they never meet the Metal2 bars of the column.
 Any capacitance from the input to out or pz adds to Cf. The input's bars therefore lie outermost,
 beside the replica's, and reach only as far as Rf and Cf, the MIM bars are 3 um apart, and the
 input's trunk is the last one, beside the replica's. This took the input's coupling to pz from 5.2
-to 2.1 fF and raised the core's step at tt from 6.88 to 6.91 mV/fC. Taking every wiring
-capacitor out of the earlier extraction gave 7.02 mV/fC, and the schematic gives 7.10 mV/fC.
+to 2.1 fF and, at the earlier sizes, raised the core's step at tt from 6.88 to 6.91 mV/fC. Taking
+every wiring capacitor out of that extraction gave 7.02 mV/fC, against 7.10 mV/fC on the schematic.
 
 Every port is labelled on its Metal3 trunk.
 
@@ -77,44 +77,44 @@ away.
 ## Extracted against schematic
 
 The finger-to-finger Metal1 coupling of the PCells is most of the wiring capacitance on the fold
-node, which the schematic does not hold. Magic finds 243 fF on the fold node (67 fF to xm2c's
-source, 64 fF to the input's drain, 37 fF to the output) and 203 fF on the input's drain (89 fF to
-vss, 37 fF to the input gate). Fewer, wider fingers in xm1c, xm2c and xm3 would lower it.
+node, which the schematic does not hold. Magic finds 334 fF on the fold node (135 fF to xm2c's
+source, 40 fF to the input cascode's gate, 37 fF to the output, 33 fF to the input's drain) and
+212 fF on the input's drain (102 fF to vss, 39 fF to the input cascode's gate, 37 fF to the input
+gate). Fewer, wider fingers in xm1c, xm2c and xm3 would lower it.
 
 | figure | corner | schematic | extracted core |
 |---|---|---|---|
-| gain at the shaper output | tt | 21.84 mV/fC | 21.00 mV/fC |
-| peaking time | tt | 23.59 ns | 24.25 ns |
-| ENC | tt | 816.8 e rms | 839.1 e rms |
-| ENC | ss_hot | 965.3 e rms | 993.8 e rms |
-| phase margin, preamplifier at 10 pF | ff_cold | 113.2 deg | 113.9 deg |
-| phase margin, preamplifier at 1 pF | ff_cold | 93.6 deg | 95.1 deg |
-| phase margin, first low-pass stage | ff_cold | 61.48 deg | 61.50 deg |
+| gain at the shaper output | tt | 23.42 mV/fC | 22.45 mV/fC |
+| peaking time | tt | 28.01 ns | 29.18 ns |
+| ENC | tt | 604.6 e rms | 617.5 e rms |
+| ENC | ss_hot | 668.8 e rms | 680.0 e rms |
+STABILITY_ROWS
+At tt the gain falls by 4.1 % and the ENC rises by 2.1 %, so the rise comes from the lower gain and
+not from more noise. The peaking time grows by 1.2 ns.
 
-The ENC at ss_hot is 6 e rms under its 1000 e rms limit on the extracted core, against 35 e rms
-on the schematic. At tt the gain falls by 3.8 % and the ENC rises by 2.7 %, so the rise comes from
-the lower gain and not from more noise.
-
-The extracted core holds 755 devices, one a finger, against 28 in the schematic, so each bench runs
-about ten times longer on it (51 s against 5 s for the pulse bench at tt, 2.5 minutes against 10 s
-for the stability bench at ff_cold, and 10 minutes against 33 s for the start-up bench at tt,
-which gave 7.22 us against 7.21 us).
+The extracted core holds 859 devices, one a finger, against 24 in the schematic, so each bench runs
+about ten times longer on it. Before the input cascode and the source cascode were widened, the
+pulse bench took 51 s against 5 s at tt, the stability bench 2.5 minutes against 10 s at ff_cold,
+and the start-up bench 10 minutes against 33 s at tt (7.22 us against 7.21 us), on a machine
+shared by four workers. The start-up bench is allowed 20 minutes.
 
 ## Output step of the core
 
 The row of the core's own configuration is the preamplifier's output step per unit charge at
-10 pF. It does not reach the 10 mV/fC of 100 fF alone:
+10 pF. It stays under the 10 mV/fC of 100 fF alone:
 
 | corner | schematic | extracted core |
 |---|---|---|
-| tt | 7.10 mV/fC | 6.91 mV/fC |
-| ss_cold | 6.41 mV/fC | 6.25 mV/fC |
-| ss_hot | 6.38 mV/fC | 6.19 mV/fC |
-| ff_cold | 7.55 mV/fC | 7.35 mV/fC |
-| ff_hot | 7.04 mV/fC | 6.79 mV/fC |
+| tt | 8.63 mV/fC | 8.51 mV/fC |
+| ss_cold | 7.89 mV/fC | 7.81 mV/fC |
+| ss_hot | 7.97 mV/fC | 7.89 mV/fC |
+| ff_cold | 9.34 mV/fC | 9.16 mV/fC |
+| ff_hot | 8.99 mV/fC | 8.80 mV/fC |
 
-Holding vgf with 10 pF in a scratch copy raised the schematic's figure at tt to 7.98 mV/fC, so
-about a third of the loss is charge that reaches the output through the gate-channel capacitance
-of Rf while vgf follows. The rest was not split further, and the finite loop gain at 10 pF and the
-reset's decay during the 20 ns rise are the likely parts. The row is set at 5.5 to
-8.5 mV/fC, which holds every corner of the extracted core with 0.7 mV/fC of margin at ss_hot.
+The row is 7 to 10.5 mV/fC. Before the input cascode was lengthened to 1 um and the source cascode
+doubled, the step was 6.4 to 7.6 mV/fC on the schematic (7.10 at tt), and the row stood at 5.5 to
+8.5 mV/fC, which the present core exceeds at three corners. At those sizes, holding vgf with 10 pF in
+a scratch copy raised the figure at tt from 7.10 to 7.98 mV/fC, so part of the loss is charge that
+reaches the output through the gate-channel capacitance of Rf while vgf follows. The rest was not
+split further, and the finite loop gain at 10 pF and the reset's decay during the 20 ns rise are the
+likely parts. The larger loop gain of the present core is consistent with that.
