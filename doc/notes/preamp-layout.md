@@ -88,7 +88,7 @@ gate). Fewer, wider fingers in xm1c, xm2c and xm3 would lower it.
 | peaking time | tt | 28.01 ns | 29.18 ns |
 | ENC | tt | 604.6 e rms | 617.5 e rms |
 | ENC | ss_hot | 668.8 e rms | 680.0 e rms |
-STABILITY_ROWS
+| phase margins, four loops | ff_cold | 61.3 to 97.1 deg | not measured |
 At tt the gain falls by 4.1 % and the ENC rises by 2.1 %, so the rise comes from the lower gain and
 not from more noise. The peaking time grows by 1.2 ns.
 
@@ -96,7 +96,11 @@ The extracted core holds 859 devices, one a finger, against 24 in the schematic,
 about ten times longer on it. Before the input cascode and the source cascode were widened, the
 pulse bench took 51 s against 5 s at tt, the stability bench 2.5 minutes against 10 s at ff_cold,
 and the start-up bench 10 minutes against 33 s at tt (7.22 us against 7.21 us), on a machine
-shared by four workers. The start-up bench is allowed 20 minutes.
+shared by four workers. The start-up bench is allowed 20 minutes. With the present sizes and the
+stability bench that ramps its operating point, the stability bench at ff_cold ran 4.8 minutes on
+the schematic and did not finish within signoff's 30 minutes on the extracted core, so its phase
+margins on the drawn core are not measured. Merging the parallel fingers of the extraction before
+simulation, or more time for that bench, is needed before a whole sign-off run.
 
 ## Output step of the core
 
