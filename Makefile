@@ -29,3 +29,16 @@ crossings: setup
 
 mismatch: setup
 	$(PYTHON) -m opal_strip.mismatch
+
+# the drawn preamplifier core, the project's own latch-up and wide-metal checks on it, and its picture
+.PHONY: layout rules
+
+layout: setup
+	$(PYTHON) layout/preamp.py
+
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/preamp_core.gds
+
+doc/layout.png: layout/preamp.py layout/plot.py cells/preamp_core.sp
+	$(PYTHON) layout/preamp.py
+	$(PYTHON) layout/plot.py build/gds/preamp_core.gds $@
