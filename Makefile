@@ -42,3 +42,10 @@ rules: layout
 doc/layout.png: layout/preamp.py layout/plot.py cells/preamp_core.sp
 	$(PYTHON) layout/preamp.py
 	$(PYTHON) layout/plot.py build/gds/preamp_core.gds $@
+
+# the drawn core extracted by Magic, its fingers merged so the channel benches run in schematic time
+.PHONY: extract
+
+extract: layout
+	signoff extract signoff/preamp.toml preamp_core
+	$(PYTHON) layout/fingers.py build/extracted/preamp_core.spice build/extracted/preamp_core.merged.spice

@@ -7,3 +7,11 @@ gain add to Cf.
 
 Fix: four Rpz units against five Cpz units make the zero 25 % longer. The residual is 0.5 % at tt
 and 1.1 % at ss_hot once the input cascode's gate was also made stiff.
+
+## With the boosted preamplifier
+
+Once the output sink and the folded cascode were boosted, A0·Cf/Ctot rose above 50 and the
+preamplifier decays with Rf Cf. The four-unit zero then left a tail of 2.2 to 2.9 % at 175 ns
+(tt, ss_cold, ff_cold, ff_hot), because the ratio no longer matched the decay. Five Rpz units for
+five Cpz units, the ratio the units give, bring the residual to 0.05 to 0.6 % at every corner on
+the schematic, with no tuning at one corner.
