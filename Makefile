@@ -48,4 +48,4 @@ doc/layout.png: layout/preamp.py layout/plot.py cells/preamp_core.sp
 
 extract: layout
 	signoff extract signoff/preamp.toml preamp_core
-	$(PYTHON) layout/fingers.py build/extracted/preamp_core.spice build/extracted/preamp_core.merged.spice
+	$(PYTHON) layout/fingers.py build/extracted/preamp_core.spice cells/preamp_core.sp build/extracted/preamp_core.merged.spice

@@ -1,12 +1,15 @@
 """Merge the parallel fingers of an extracted netlist into one multi-finger device each.
 
-python3 layout/fingers.py EXTRACTED MERGED
+python3 layout/fingers.py EXTRACTED SCHEMATIC MERGED
 
 Magic writes one kit transistor per drawn finger, so the extracted core holds several hundred
 devices where the schematic has two dozen, and a channel bench on it runs ten to a hundred times
 longer. Fingers of one type and length on the same gate, bulk and pair of channel nets are one
 device with w summed, ng counted and the junction areas and perimeters summed on each side. Every
-parasitic capacitor and every other line is kept as it is.
+parasitic capacitor and every other line is kept as it is. A merged device takes the name of the
+schematic device on the same nets, type and length, so benches find it by its schematic name
+(the noise listing's input device, a channel current saved in a transient); a device with no such
+partner, a dummy, keeps the name of its first finger.
 """
 
 import re
@@ -43,11 +46,30 @@ def parameters(text):
     return pairs
 
 
-def merge(lines):
-    """The netlist's lines with parallel fingers merged; devices keep the first finger's name."""
+def key_of(drain, gate, source, bulk, model, length):
+    if source < drain:
+        drain, source = source, drain
+    return (model.lower(), length, gate, bulk, drain, source)
+
+
+def schematic_names(lines):
+    """Schematic device name by its merge key; the first of several parallel units names them."""
+    names = {}
+    for line in lines:
+        found = MOS.match(line)
+        if found:
+            name, drain, gate, source, bulk, model, rest = found.groups()
+            key = key_of(drain, gate, source, bulk, model, parameters(rest)["l"])
+            names.setdefault(key, name)
+    return names
+
+
+def merge(lines, names=None):
+    """The netlist's lines with parallel fingers merged, named after the schematic where it can."""
+    names = names or {}
     groups = {}
     order = []
-    for number, line in enumerate(lines):
+    for line in lines:
         found = MOS.match(line)
         if not found:
             order.append(line)
@@ -55,11 +77,10 @@ def merge(lines):
         name, drain, gate, source, bulk, model, rest = found.groups()
         pairs = parameters(rest)
         swapped = source < drain
-        if swapped:
-            drain, source = source, drain
-        key = (model.lower(), pairs["l"], gate, bulk, drain, source)
+        key = key_of(drain, gate, source, bulk, model, pairs["l"])
         if key not in groups:
-            groups[key] = {"name": name, "w": 0.0, "ng": 0, "d": [0.0, 0.0], "s": [0.0, 0.0],
+            groups[key] = {"name": names.get(key, name), "w": 0.0, "ng": 0,
+                           "d": [0.0, 0.0], "s": [0.0, 0.0],
                            "extra": {k: v for k, v in pairs.items()
                                      if k not in ("w", "l", "ng", "ad", "pd", "as", "ps")}}
             order.append(key)
@@ -89,15 +110,18 @@ def merge(lines):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 layout/fingers.py EXTRACTED MERGED", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: python3 layout/fingers.py EXTRACTED SCHEMATIC MERGED", file=sys.stderr)
         return 2
-    source, target = Path(argv[0]), Path(argv[1])
+    source, schematic, target = Path(argv[0]), Path(argv[1]), Path(argv[2])
     try:
         lines = source.read_text().splitlines()
         if not any(line.lower().startswith(".subckt") for line in lines):
             raise FingerError(f"{source}: no subcircuit")
-        merged, devices = merge(lines)
+        names = schematic_names(schematic.read_text().splitlines())
+        if not names:
+            raise FingerError(f"{schematic}: no transistors")
+        merged, devices = merge(lines, names)
     except (OSError, FingerError) as error:
         print(f"fingers: {error}", file=sys.stderr)
         return 1
@@ -105,7 +129,9 @@ def main(argv):
         print(f"fingers: {source}: no transistors", file=sys.stderr)
         return 1
     target.write_text("\n".join(merged) + "\n")
-    print(f"{source}: {sum(1 for line in lines if MOS.match(line))} fingers into {devices} devices")
+    named = sum(1 for line in merged if MOS.match(line) and MOS.match(line).group(1) in names.values())
+    print(f"{source}: {sum(1 for line in lines if MOS.match(line))} fingers into {devices} devices,"
+          f" {named} named after the schematic")
     return 0
 
 

@@ -255,7 +255,15 @@ def stability(folder):
 
 
 def startup(folder):
-    target = idle_mean(tran(folder, "idle.txt"), "supply_current")
+    # a channel whose run from the operating point still has a start-up branch on has no operating
+    # state to settle to, so each ramp gets its lower bound and the row fails rather than voids
+    idle = measure.read_wrdata(Path(folder) / "idle.txt")
+    try:
+        check_started(idle, "idle.txt")
+        target = idle_mean(idle, "supply_current")
+    except MeasureError as error:
+        print(f"startup: {error}; no operating state to settle to", file=sys.stderr)
+        target = None
     figures = []
     for name in ["ramp_fast.txt", "ramp_slow.txt"]:
         ramp = measure.read_wrdata(Path(folder) / name)
@@ -265,6 +273,8 @@ def startup(folder):
         # a channel that never reaches its idle current with every start-up branch off gets the
         # run's length after 90 % as a lower bound, which fails the row, so no false pass is printed
         try:
+            if target is None:
+                raise MeasureError("the run from the operating point never left start-up")
             check_started(ramp, name, after=time[-1] - STARTUP_SETTLED * (time[-1] - time[0]))
             settled = measure.settle_time(time, ramp["supply_current"], target, STARTUP_TOLERANCE,
                                           reached)

@@ -10,10 +10,11 @@ sys.path.insert(0, str(ROOT / "layout"))
 import fingers  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "extracted_fingers.spice"
+SCHEMATIC = ROOT / "tests" / "cases" / "schematic_fingers.spice"
 
 
 def devices(lines):
-    return [line.split() for line in lines if line.startswith("X")]
+    return [line.split() for line in lines if line[:1] in "Xx"]
 
 
 def test_parallel_fingers_become_one_device():
@@ -41,6 +42,25 @@ def test_other_gate_and_other_length_stay_apart_and_capacitors_stay():
     assert "Cw0 a b 1.5e-15" in merged
 
 
+def test_merged_devices_take_their_schematic_names():
+    names = fingers.schematic_names(SCHEMATIC.read_text().splitlines())
+    merged, _ = fingers.merge(CASE.read_text().splitlines(), names)
+    # the 1 um finger has no schematic partner, so it keeps its extracted name
+    assert [device[0] for device in devices(merged)] == ["xin", "xside", "X4"]
+
+
+def run(*paths):
+    return subprocess.run([sys.executable, str(ROOT / "layout" / "fingers.py"), *map(str, paths)],
+                          capture_output=True, text=True)
+
+
+def test_command_writes_the_merged_netlist(tmp_path):
+    done = run(CASE, SCHEMATIC, tmp_path / "out.spice")
+    assert done.returncode == 0, done.stderr
+    assert "5 fingers into 3 devices, 2 named after the schematic" in done.stdout
+    assert (tmp_path / "out.spice").read_text().count("sg13_lv_nmos") == 3
+
+
 @pytest.mark.parametrize("text", [
     "* no subcircuit\nX0 a g b vss sg13_lv_nmos w=10u l=0.5u\n",
     ".subckt cell a b\n.ends cell\n",
@@ -50,14 +70,11 @@ def test_other_gate_and_other_length_stay_apart_and_capacitors_stay():
 def test_bad_netlists_fail(tmp_path, text):
     source = tmp_path / "bad.spice"
     source.write_text(text)
-    done = subprocess.run([sys.executable, str(ROOT / "layout" / "fingers.py"), str(source),
-                           str(tmp_path / "out.spice")], capture_output=True, text=True)
+    done = run(source, SCHEMATIC, tmp_path / "out.spice")
     assert done.returncode == 1
     assert not (tmp_path / "out.spice").exists()
 
 
 def test_missing_file_fails(tmp_path):
-    done = subprocess.run([sys.executable, str(ROOT / "layout" / "fingers.py"),
-                           str(tmp_path / "none.spice"), str(tmp_path / "out.spice")],
-                          capture_output=True, text=True)
-    assert done.returncode == 1
+    assert run(tmp_path / "none.spice", SCHEMATIC, tmp_path / "out.spice").returncode == 1
+    assert run(CASE, tmp_path / "none.spice", tmp_path / "out.spice").returncode == 1

@@ -106,3 +106,11 @@ def test_startup_branch_left_on_is_no_pass(tmp_path):
     for name in ["ramp_fast.txt", "ramp_slow.txt"]:
         write_ramp(tmp_path, name, lambda t: np.full_like(t, idle), lambda t: np.full_like(t, 0.5))
     assert all(value > 10 for _, value in post.startup(tmp_path))
+
+
+def test_idle_run_stuck_in_start_up_is_no_pass(tmp_path):
+    idle = -3e-3
+    write_ramp(tmp_path, "idle.txt", lambda t: np.full_like(t, idle), lambda t: np.full_like(t, 0.6))
+    for name in ["ramp_fast.txt", "ramp_slow.txt"]:
+        write_ramp(tmp_path, name, lambda t: np.full_like(t, idle), np.zeros_like)
+    assert all(value > 10 for _, value in post.startup(tmp_path))
