@@ -19,8 +19,8 @@ xrg refc gfilt vdd rppd w=0.5u l=192u
 * 100 kohm into the 18 pf gate of xm2: 90 khz holds vsg through a supply step and keeps the
 * 250:1 mirror's noise out of the shaper's band (33 kohm gave 1300 e at tt)
 xrgc ib gcfilt vdd rppd w=0.5u l=19u
-xcgf vdd gfilt cap_cmim w=80u l=80u
-xcgc vdd gcfilt cap_cmim w=80u l=80u
+xcgf gfilt vdd cap_cmim w=80u l=80u
+xcgc gcfilt vdd cap_cmim w=80u l=80u
 * 10 kohm into 20 pf to vdd: the cascode gate follows a supply step, or the source's vsd moves
 * and its gds injects; its noise hardly reaches the drain, so the filter can be fast
 
@@ -30,7 +30,7 @@ xm5c fr gcfilt m5a vdd sg13_lv_pmos w=6.6u l=0.25u
 xm3r g3r g3r fr fr sg13_lv_pmos w=8u l=0.25u
 xdg3 g3d g3d vss vss sg13_lv_nmos w=100u l=1u ng=10
 xrg3 g3r g3d vdd rppd w=0.5u l=7.4u
-xcfr fr vss cap_cmim w=26u l=26u
+xcfr fr vss cap_cmim w=58u l=58u
 xm12 m12a gfilt vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 xm12c bo gcfilt m12a vdd sg13_lv_pmos w=13.2u l=0.25u ng=2
 xb3 bo fold sb vss sg13_lv_nmos w=20u l=1u ng=2
