@@ -1,11 +1,13 @@
 .subckt lowpass2 vdd vss in sum gate out ib
 
 * network
-* r2 10k, stage gain r3 / r2 = 1.67; the low gain keeps both amplifiers' low-frequency noise small
+* r2 20k, stage gain r3 / r2 = 1.37; the low gain keeps both amplifiers' low-frequency noise small,
+* and at 10k r3 and its load asked 40 of the 45 ua the output stage has at ss_cold, so 16 fc overshot
 xr2 in sum vss rppd w=0.5u l=38.84u
-* r3 16.7k sets the gain from the preamplifier step to the comparator to 2.06 at tt
+* r3 27.6k centres the shaper at 21.8 mv/fc and the comparator at 18.7 mv/fc at tt, between the
+* shaper's ff_cold limit and the comparator's ss_hot limit with the follower's 0.82 to 0.87
 xr3 out sum vss rppd w=0.5u l=53.17u
-* c3 489 ff, r3 c3 = 8.2 ns
+* c3 224 ff, r3 c3 = 6.2 ns, the shortest pole, since r3 was trimmed for gain
 xc3 out sum cap_cmim w=12.21u l=12.21u
 cwire_sum sum vss 5f
 cwire_out out vss 5f
@@ -14,8 +16,8 @@ cwire_out out vss 5f
 xcl out vss cap_cmim w=11.5u l=11.5u
 
 * level
-* 10.3k to ground sinks the current that r2 brings from the lowpass1 level plus 0.35 sum / r3,
-* so out sits about 0.35 sum above sum for the follower's sink
+* 18.1k to ground sinks the current that r2 brings from the lowpass1 level plus the level current
+* through r3, so out sits high enough for the follower's sink to stay saturated at ss_hot
 xrl sum vss vss rppd w=0.5u l=35.1u
 
 * amplifier

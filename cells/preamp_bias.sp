@@ -3,16 +3,17 @@
 xm3s st g3 fold fold sg13_lv_pmos w=1u l=2u
 * start-up sense: about 0.3 ua against the 2 ua pull-down, but several ua while the fold node is high
 
-* output sink, cascoded
+* rf level shift
 xmdc in ndc vss vss sg13_lv_nmos w=0.2u l=12u
-* a third of a unit's replica current through rf, so rf sits in its linear region 0.18 vov below the output
+* a sixth of a unit's replica current through rf: the output sits about 50 mv over the input, enough
+* for the boosted sink at ff_hot and no more, since the fold node needs the room at ss_cold
 
 * pmos reference, self-biased cascode
 xm2r refa refc vdd vdd sg13_lv_pmos w=10u l=1u
 xm2cr refc ib refa vdd sg13_lv_pmos w=6.6u l=0.25u ng=2
 * 1/250 of xm2 in the same 10 um fingers, since narrow-width effects dominate the ratio
 xrc refc ib vss rppd w=0.5u l=44u
-* 20 kohm: 0.2 v across xm2r, and the reference sink keeps its compliance at ss_hot
+* 23 kohm: xm2 and xm2r at 0.22 v vsd, out of triode at every corner; more drop starves xm2c at ss_hot
 
 * gate filters to vdd
 xrg refc gfilt vdd rppd w=0.5u l=192u
@@ -21,24 +22,34 @@ xrg refc gfilt vdd rppd w=0.5u l=192u
 xrgc ib gcfilt vdd rppd w=0.5u l=19u
 xcgf gfilt vdd cap_cmim w=80u l=80u
 xcgc gcfilt vdd cap_cmim w=80u l=80u
-* 10 kohm into 20 pf to vdd: the cascode gate follows a supply step, or the source's vsd moves
-* and its gds injects; its noise hardly reaches the drain, so the filter can be fast
+* mim to vdd with the bottom plate on vdd, so no substrate capacitance pulls the gates off vdd in
+* a supply step; 10 kohm into 9.6 pf for the cascode, whose noise hardly reaches the drain
 
-* pmos mirror outputs
+* fold reference: a weak-inversion diode (negative tc) and 3.8 kohm (ptat) under a replica of xm3,
+* so fr stays 0.1 v over the 16 fc peak at ff and under the source stack's limit at ss_hot
 xm5 m5a gfilt vdd vdd sg13_lv_pmos w=10u l=1u
 xm5c fr gcfilt m5a vdd sg13_lv_pmos w=6.6u l=0.25u
 xm3r g3r g3r fr fr sg13_lv_pmos w=8u l=0.25u
 xdg3 g3d g3d vss vss sg13_lv_nmos w=100u l=1u ng=10
 xrg3 g3r g3d vdd rppd w=0.5u l=7.4u
 xcfr fr vss cap_cmim w=58u l=58u
+* 5 pf: keeps the reference's noise out of the booster's band
+
+* fold booster: pair against fr, 20 ua a side, follower into the folded cascode's gate
 xm12 m12a gfilt vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 xm12c bo gcfilt m12a vdd sg13_lv_pmos w=13.2u l=0.25u ng=2
 xb3 bo fold sb vss sg13_lv_nmos w=20u l=1u ng=2
 xb3r vdd fr sb vss sg13_lv_nmos w=20u l=1u ng=2
 xb3t sb nc vss vss sg13_lv_nmos w=80u l=2u ng=8
+* 40 ua tail, four units of the nmos reference
 xcb3 bo vss cap_cmim w=18u l=18u
+* 0.5 pf: the booster crosses near 60 mhz, under the follower's pole and over the shaper's band,
+* and the phase margin at 1 pf stays above 55 deg
 xb3f vdd bo g3 vss sg13_lv_nmos w=4u l=1u
 xb3s g3 nc vss vss sg13_lv_nmos w=80u l=2u ng=8
+* 40 ua keeps the follower's pole at g3 near 150 mhz
+
+* pmos mirror outputs
 xm6 m6a gfilt vdd vdd sg13_lv_pmos w=10u l=1u
 xm6c ndr gcfilt m6a vdd sg13_lv_pmos w=6.6u l=0.25u
 xm7 m7a gfilt vdd vdd sg13_lv_pmos w=10u l=1u
@@ -55,7 +66,8 @@ xm9c g1cr ib m9a vdd sg13_lv_pmos w=66u l=0.25u ng=10
 * unfiltered: the input cascode must be on before the filtered source is, or the start-up
 * switch charges the input far past its operating point while the input device cannot pull
 xm1cr g1cr g1cr x1c vss sg13_lv_nmos w=50u l=1u ng=5
-* ten fingers of xm1c at 100 ua, so the input's drain tracks x1c at every corner
+* five fingers of xm1c at 100 ua, so the input's drain tracks x1c at every corner; 2.8 kohm puts it
+* 0.3 v up, where the input device's gain is 20
 xrx x1c vss vss rppd w=2u l=21.3u
 xrg1c g1cr g1c vss rppd w=0.5u l=38u
 xcg1c vss g1c vss vss sg13_lv_nmos w=200u l=10u ng=20
@@ -69,14 +81,16 @@ xm4cr nc ndr na vss sg13_lv_nmos w=10u l=0.5u
 xrn ndr nc vss rppd w=0.5u l=44u
 * 23 kohm: 0.17 v on xm4, which leaves the cascode saturated at the ff_hot baseline
 xcn4 nc vss cap_cmim w=73u l=73u
-* the diode's 5 kohm into 8 pf plus the gate of xm4 puts the 50:1 mirror's noise below 1.5 mhz;
-* a series filter resistor here lets the drain of xm4 pull its gate through cgd
+* mim, with no gate current noise: the diode's 5 kohm into 8 pf puts the 50:1 mirror's noise below
+* 1.5 mhz; a series filter resistor here lets the drain of xm4 pull its gate through cgd
 xcn4c ndr vss cap_cmim w=36u l=36u
 
 * sink booster
 xm11 m11a gfilt vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 xm11c nd gcfilt m11a vdd sg13_lv_pmos w=13.2u l=0.25u ng=2
 xb4 nd snk vss vss sg13_lv_nmos w=30u l=1u
+* weak inversion at 20 ua: snk sits at its vgs, 0.19 v at tt and 0.13 to 0.25 v over the corners,
+* which tracks the output's baseline; xm4c's gate carries the only pole, near 100 mhz
 
 * start-up
 xm2s ps gfilt vdd vdd sg13_lv_pmos w=10u l=1u
@@ -90,8 +104,9 @@ xmpus pus refc vdd vdd sg13_lv_pmos w=10u l=1u
 xm10 m10a refc vdd vdd sg13_lv_pmos w=10u l=1u
 xm10c ns ib m10a vdd sg13_lv_pmos w=3.3u l=0.25u
 xmns ns ns vss vss sg13_lv_nmos w=20u l=2u ng=20
-* unfiltered copy of the nmos reference for the start-up comparators, which must work
-* while the filtered mirrors are still settling
+* unfiltered copy of the nmos reference for the start-up comparators, which must work while the
+* filtered mirrors are still settling; 1 um fingers keep it in moderate inversion, because at
+* 0.07 ua/um its drain sat three thermal voltages up at ff_hot and xmp outran the whole diode
 xmpu st p pus vdd sg13_lv_pmos w=1u l=0.13u
 * the pull-up draws on the reference, so st cannot rise before the bias runs
 xmpd0 st vdd vss vss sg13_lv_nmos w=0.15u l=20u

@@ -4,21 +4,22 @@
 xm1 src1 gate vss vss sg13_lv_nmos w=1400u l=0.5u ng=140
 * gm/id 20 at l=0.5u (table): 1.4 ua/um, gm 40 ms; cgg 2.4 pf against 10 pf of strip, at the width sweep's minimum
 xm1c fold g1c src1 vss sg13_lv_nmos w=1000u l=1u ng=100
-* gm/id 20 at l=0.25u (table): 2.2 ua/um; lifts the fold node's resistance and hides the input's drain
+* gm/id 17 at l=1u (table): 2 ua/um, gain 23 at 0.3 v; sets the fold node's resistance under the boost
 
 * input-branch source and its cascode
 xm2 src gfilt vdd vdd sg13_lv_pmos w=2500u l=1u ng=250
-* gm/id 11 at l=1u (table): 1 ua/um, vsd sat near 0.2 v; gm 27 ms keeps its noise under the input's
+* gm/id 10 at l=1u (table): 1 ua/um, saturated at 0.22 v vsd; in triode its noise and gds both tripled
 xm2c fold gcfilt src vdd sg13_lv_pmos w=1660u l=0.25u ng=166
-* gm/id 12 at l=0.25u (table): 3 ua/um, 0.15 v of headroom; short l keeps the fold node small
+* gm/id 14 at l=0.25u (table): 1.5 ua/um, vsd sat 0.17 v at ss_hot, where the stack has 0.4 v
 
 * folded cascode in its own n-well
 xm3 out g3 fold fold sg13_lv_pmos w=400u l=0.25u ng=40
-* gm/id 15 at l=0.25u (table): 1.3 ua/um, gm 7.5 ms; low vsg keeps the fold node down at ss_cold
+* gm/id 16 at l=0.25u (table): 1.25 ua/um, gm 7.9 ms; short l keeps the fold pole 3x over the 1 pf crossover;
+* its gate is driven by the fold booster in the periphery
 xm4 snk nc vss vss sg13_lv_nmos w=1000u l=2u ng=100
-* gm/id 18 at l=2u (table): 0.5 ua/um, vds sat near 0.1 v at the ff_hot baseline; gain 43
+* gm/id 18 at l=2u (table): 0.5 ua/um; snk is held by the sink booster at 0.13 to 0.25 v
 xm4c out nd snk vss sg13_lv_nmos w=400u l=0.5u ng=40
-* gm/id 19 at l=0.5u (table): 1.25 ua/um, gain 28; raises the output resistance over the 4 kohm closed-loop value
+* gm/id 19 at l=0.5u (table): 1.25 ua/um, gain 17 boosted about 30x, so a0 cf/ctot stays above 50
 
 * feedback and pole-zero network
 xcf out in cap_cmim w=8.11u l=8.11u
@@ -35,9 +36,8 @@ xrpz2 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
 xrpz3 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
 xrpz4 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
 xrpz5 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
-* five cf units but four rf units: the preamplifier decays about 25 % slower than rf cf, because
-* rf's gate-channel capacitance and the output's finite loop gain add to cf, so the zero is set
-* 25 % longer to cancel the measured tail (0.4 % of the peak 175 ns after 16 fc at tt)
+* five rpz units for five cpz units: rpz cpz equals rf cf by construction, since the boosted loop
+* keeps the decay within 1 % of rf cf
 
 * rf gate replica
 xmrep rep rep vss vss sg13_lv_nmos w=7u l=0.5u
