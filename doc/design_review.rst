@@ -90,7 +90,7 @@ Second review
      - Severity
      - Fix
      - Covered by
-   * - S1
+   * - C1
      - With a 1 us supply ramp the preamplifier input charges only through Rf, about 50 us, and
        the 20 pF gate filter starts the input-branch source at zero Vsg.
      - serious
@@ -98,3 +98,127 @@ Second review
        input-branch source is starved or the fold node is high, and turns fully off once the loop
        regulates (st below 0.15 V, checked in every bench).
      - startup bench with both ramps at every corner
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read cell by cell and run at tt and ss_hot, with the branch currents of
+the supply step saved in a transient, a per-device noise listing and the preamplifier's loop gain
+from the stability bench. The figures in the failing cases are from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A 20 mV supply step moved the input-branch current by 3.8 uA against 0.6 uA, and the shaper
+       output by 39 mV at tt and 82 mV at ss_hot. The source's gate, the cascode's output
+       conductance (xm2 in triode) and xm2c's gate-drain charge each contribute.
+     - serious
+     - xm2 out of triode, MIM gate filters to VDD, filter resistors' bodies on VDD, boosted fold
+       node that settles within 10 ns. The shaper output still moves 22 to 58 mV on the extracted
+       core, so the row stays open with its attempts in the design notes.
+     - supply bench at every corner, printing branch_ua and sink_ua beside shift_mv
+   * - S2
+     - The input device carried 14 % of the output noise power. ENC was 817 e at tt and 965 e at
+       ss_hot against a budget of 430 and 480 e.
+     - serious
+     - Resistor level sinks and a new gain split in the shaper, MIM filter capacitors, a saturated
+       input-branch source. ENC is 576 to 689 e on the extracted core and the input device's
+       share 24 to 27 %. The input-branch source is still the largest other source, so the
+       project's own 50 % row stays open.
+     - noise bench at every corner, with the per-device listing and input_share_pct
+   * - S3
+     - A0·Cf/Ctot was 5 to 10, so the charge gain moved between 0.85 and 0.91 and the decay
+       constant between 1.10 and 1.18 Rf·Cf over the corners.
+     - serious
+     - Boosted output sink and folded cascode, longer input cascode. A0·Cf/Ctot is 54 to 124 over
+       the corners, and the pole-zero network uses five Rpz units for five Cpz units.
+     - stability bench at every corner, printing loop_gain_midband
+   * - S4
+     - levels was -0.5 mV at ff_cold, settling 1.97 % at ss_hot, the channel's gain 15.5 mV/fC
+       at ss_hot, and mismatch ran at tt only.
+     - serious
+     - Fold reference with a negative temperature coefficient, shaper recentred with the
+       follower's gain counted, lowpass 2 at twice the impedance for the 16 fC swing.
+     - every row at every corner; make mismatch at tt, ss_hot and ff_cold (doc/mismatch.md)
+   * - S5
+     - Only the pulse bench had run at the crossings.
+     - minor
+     - make crossings runs start-up, stability, supply, pulse and levels at every crossing.
+     - doc/crossings.md
+
+Review of the changed plan
+--------------------------
+
+The boosters, the fold reference and the new shaper split changed the architecture, so the
+specification and the changed plan went to one more reviewer, who worked by hand. The
+"Covered by" column gives the run that answers each case on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A resistor level sink makes the lowpass 1 baseline proportional to Vgs, and at ff_hot the
+       16 fC swing of about 0.4 V would take out1 under its 0.12 V floor.
+     - serious
+     - 119 kohm level resistor. The levels bench holds out1 2 mV over its 0.1 V floor at ff_hot,
+       so the case is met with no margin to spare.
+     - levels bench at ff_hot (lowpass1_low)
+   * - V2
+     - With 7.5 to 7.9 ns passives the plan's own formula puts the peak at 16.9 ns and the gain at
+       25.9 mV/fC at tt, unless the preamplifier's rise is counted.
+     - serious
+     - The preamplifier's rise and the booster's settling are measured, not budgeted. Peaking
+       time is 19.4 to 27.8 ns and gain 19.3 to 23.6 mV/fC over the corners.
+     - pulse bench at every corner
+   * - V3
+     - With snk at the booster's Vgs and the output at the input's Vgs, the output sink's
+       cascode would have 40 to 90 mV.
+     - serious
+     - The output sits about 50 mV over the input (the Rf level shift), so the cascode keeps 18 to
+       61 mV over its 0.1 V allowance at every corner.
+     - levels bench (sink_cascode)
+   * - V4
+     - A fold reference built from two threshold voltages rises 0.12 V at ss_cold and squeezes
+       the source cascode there.
+     - serious
+     - The reference is a weak-inversion diode and 3.8 kohm under the PMOS replica. The source
+       cascode keeps 48 mV at ss_cold and 12 mV at ss_hot over its allowance.
+     - levels bench (source_cascode)
+   * - V5
+     - xm2 at gm/ID near 10 and its 100 kohm gate filter make about 380 e together, more than the
+       input device.
+     - serious
+     - Not fixed. The input device's share is 24 to 27 %, and the project's own 50 % row stays
+       open.
+     - noise bench, input_share_pct
+   * - V6
+     - A MIM bottom plate on the source's gate adds about 55 fF to the substrate, which alone
+       moves the input branch by 3.6 uA in a supply step, and no bench sees it while the
+       periphery stays schematic.
+     - serious
+     - Both gate-filter MIMs have their bottom plate on VDD. The periphery is not drawn, so this
+       stands unchecked by extraction.
+     - not covered until the periphery is drawn
+   * - V7
+     - The fold reference has about 15 kohm and no filter, adding about 100 e.
+     - minor
+     - 5 pF MIM on the reference node.
+     - noise bench
+   * - V8
+     - The wider cascodes put the fold pole at about 2.2 times the 1 pF crossover.
+     - minor
+     - Kept. The phase margin at 1 pF is 54 deg or more on the extracted core.
+     - stability bench at every corner
