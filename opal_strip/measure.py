@@ -190,13 +190,7 @@ def power_shares(powers, total, tolerance):
 
 def magnitude_at(frequency, response, at):
     """|response| at one frequency, interpolated on log-log axes."""
-    frequency = np.asarray(frequency, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if response.shape != frequency.shape:
-        raise MeasureError(f"frequency has {frequency.size} points, response {response.size}")
-    if not np.all(np.isfinite(response)):
-        raise MeasureError("response is not finite")
-    frequency, magnitude = _series(frequency, np.abs(response), "frequency", "response")
+    frequency, magnitude = _response(frequency, response, "response")
     at = _finite(at, "frequency")
     if frequency[0] <= 0:
         raise MeasureError(f"frequency must be positive, the first point is {frequency[0]:g} Hz")
@@ -311,13 +305,8 @@ def inl_pct(charges, amplitudes, full_scale):
 
 def phase_margin_deg(frequency, loop_gain):
     """180 deg plus the loop-gain phase where |L| first falls through 1."""
-    frequency = np.asarray(frequency, dtype=float)
+    frequency, magnitude = _response(frequency, loop_gain, "loop gain")
     loop_gain = np.asarray(loop_gain, dtype=complex)
-    if loop_gain.shape != frequency.shape:
-        raise MeasureError(f"frequency has {frequency.size} points, loop gain {loop_gain.size}")
-    if not np.all(np.isfinite(loop_gain)):
-        raise MeasureError("loop gain is not finite")
-    frequency, magnitude = _series(frequency, np.abs(loop_gain), "frequency", "loop gain")
     if frequency[0] <= 0:
         raise MeasureError(f"frequency must be positive, the first point is {frequency[0]:g} Hz")
     if np.any(magnitude == 0):
@@ -440,6 +429,17 @@ def _log_interp(frequency, grid, density):
         return float(np.interp(frequency, grid, density))
     fraction = math.log(frequency / f0) / math.log(f1 / f0)
     return float(math.exp(math.log(d0) + fraction * math.log(d1 / d0)))
+
+
+def _response(frequency, response, name):
+    """Frequencies and magnitudes of a complex response, checked for shape and finite values."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if response.shape != frequency.shape:
+        raise MeasureError(f"frequency has {frequency.size} points, {name} {response.size}")
+    if not np.all(np.isfinite(response)):
+        raise MeasureError(f"{name} is not finite")
+    return _series(frequency, np.abs(response), "frequency", name)
 
 
 def _series(scale, value, scale_name="time", value_name="value"):
