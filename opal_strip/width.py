@@ -46,7 +46,7 @@ def main():
             cells, width = scaled(netlist, factor)
             run_folder = folder / f"width_{step}"
             kit.run(kit.bench_deck("noise.sp", header, cells), run_folder)
-            (_, enc), = post.noise(run_folder)
+            enc = dict(post.noise(run_folder))["enc_e"]
             rows.append((factor, width, enc))
     except (MeasureError, kit.KitError) as error:
         print(f"width: {error}", file=sys.stderr)

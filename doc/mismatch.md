@@ -1,6 +1,6 @@
 # Mismatch of the baseline and the settling residual
 
-This file is written by `python3 -m opal_strip.mismatch` (`make mismatch`) and is not edited by hand. It was generated on commit 12dcda8.
+This file is written by `python3 -m opal_strip.mismatch` (`make mismatch`) and is not edited by hand. It was generated on commit 2fa6802 with uncommitted changes.
 
 The pole-zero cancellation and the level chain from the preamplifier to the comparator input rest on matching, so the settling bench and the channel bench are run over 16 fixed-seed mismatch samples at tt, ss_hot and ff_cold, on the schematic.
 
@@ -12,39 +12,40 @@ The baseline is the comparator input's level before the first hit (`baseline_mv`
 
 | Corner | Samples (baseline, residual) | Baseline mean (mV) | Sigma (mV) | Least (mV) | Greatest (mV) | Worst residual (%) | Samples over the limit |
 |---|---|---|---|---|---|---|---|
-| tt | 16 and 16 of 16 | 163.38 | 8.78 | 148.46 | 176.92 | 0.626 (seed 10) | 0 |
-| ss_hot | 16 and 16 of 16 | 183.71 | 8.93 | 166.92 | 198.99 | 0.884 (seed 1) | 0 |
-| ff_cold | 16 and 16 of 16 | 150.94 | 7.96 | 136.91 | 163.52 | 0.629 (seed 10) | 0 |
+| tt | 16 and 16 of 16 | 147.62 | 9.42 | 131.44 | 166.76 | 0.430 (seed 10) | 0 |
+| ss_hot | 16 and 16 of 16 | 166.88 | 9.26 | 150.20 | 185.98 | 0.738 (seed 1) | 0 |
+| ff_cold | 15 and 15 of 16 | 135.80 | 9.94 | 119.89 | 154.93 | 0.456 (seed 10) | 0 |
 
 ## Without mismatch
 
 | Corner | Baseline (mV) | Residual (%) |
 |---|---|---|
-| tt | 165.02 | 0.269 |
-| ss_hot | 185.47 | 0.448 |
-| ff_cold | 150.27 | 0.333 |
+| tt | 148.55 | 0.101 |
+| ss_hot | 167.98 | 0.482 |
+| ff_cold | 136.49 | 0.186 |
 
 ## Samples
 
 | Seed | tt baseline (mV) | tt residual (%) | ss_hot baseline (mV) | ss_hot residual (%) | ff_cold baseline (mV) | ff_cold residual (%) |
 |---|---|---|---|---|---|---|
-| 1 | 160.16 | 0.092 | 180.51 | 0.884 | 147.77 | 0.087 |
-| 2 | 172.44 | 0.546 | 188.98 | 0.297 | 157.79 | 0.544 |
-| 3 | 165.93 | 0.570 | 185.61 | 0.279 | 151.86 | 0.563 |
-| 4 | 157.30 | 0.360 | 179.10 | 0.420 | 144.16 | 0.442 |
-| 5 | 158.15 | 0.480 | 180.31 | 0.257 | 147.15 | 0.512 |
-| 6 | 162.39 | 0.135 | 188.83 | 0.541 | 148.71 | 0.246 |
-| 7 | 174.42 | 0.377 | 194.36 | 0.392 | 161.98 | 0.451 |
-| 8 | 173.20 | 0.426 | 191.19 | 0.393 | 157.78 | 0.454 |
-| 9 | 176.92 | 0.220 | 198.99 | 0.550 | 163.52 | 0.316 |
-| 10 | 148.46 | 0.626 | 168.60 | 0.228 | 136.91 | 0.629 |
-| 11 | 168.35 | 0.117 | 189.07 | 0.659 | 156.04 | 0.233 |
-| 12 | 156.23 | 0.402 | 179.19 | 0.257 | 144.58 | 0.452 |
-| 13 | 171.96 | 0.050 | 191.68 | 0.845 | 160.50 | 0.139 |
-| 14 | 151.38 | 0.324 | 166.92 | 0.481 | 140.37 | 0.383 |
-| 15 | 161.82 | 0.208 | 179.85 | 0.589 | 150.91 | 0.314 |
-| 16 | 154.89 | 0.347 | 176.21 | 0.328 | 145.03 | 0.422 |
+| 1 | 160.39 | 0.168 | 178.29 | 0.738 | 149.76 | 0.028 |
+| 2 | 150.43 | 0.353 | 170.23 | 0.253 | 138.00 | 0.382 |
+| 3 | 147.82 | 0.358 | 168.36 | 0.221 | 134.81 | 0.376 |
+| 4 | 138.88 | 0.233 | 158.20 | 0.339 | 127.10 | 0.290 |
+| 5 | 156.17 | 0.317 | 175.66 | 0.273 | 144.23 | 0.358 |
+| 6 | 142.75 | 0.014 | 162.20 | 0.579 | 130.33 | 0.108 |
+| 7 | 147.05 | 0.228 | 167.55 | 0.347 | 134.17 | 0.279 |
+| 8 | 146.50 | 0.242 | 165.10 | 0.356 | no figure (ngspice failed in /work/main/build/mismatch/ff_cold/seed_8/channel:) | no figure (ngspice failed in /work/main/build/mismatch/ff_cold/seed_8/settling:) |
+| 9 | 133.25 | 0.076 | 153.18 | 0.514 | 121.07 | 0.159 |
+| 10 | 156.84 | 0.430 | 174.42 | 0.211 | 146.23 | 0.456 |
+| 11 | 146.01 | 0.015 | 165.57 | 0.599 | 133.96 | 0.100 |
+| 12 | 140.49 | 0.245 | 158.99 | 0.334 | 128.95 | 0.294 |
+| 13 | 166.76 | 0.128 | 185.98 | 0.696 | 154.93 | 0.032 |
+| 14 | 146.34 | 0.146 | 165.79 | 0.423 | 134.98 | 0.215 |
+| 15 | 131.44 | 0.088 | 150.20 | 0.514 | 119.89 | 0.166 |
+| 16 | 150.81 | 0.211 | 170.35 | 0.395 | 138.53 | 0.271 |
 
 ## Failures
 
-None.
+- ff_cold seed 8, channel bench: crashed or gave no figure (ngspice failed in /work/main/build/mismatch/ff_cold/seed_8/channel:)
+- ff_cold seed 8, settling bench: crashed or gave no figure (ngspice failed in /work/main/build/mismatch/ff_cold/seed_8/settling:)
