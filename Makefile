@@ -14,11 +14,11 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # the channel at the typical corner: gain, peaking time and ENC
-main: setup
+main: setup extract
 	signoff sim $(CONFIG) pulse --corner tt
 	signoff sim $(CONFIG) noise --corner tt
 
-signoff: setup
+signoff: setup extract
 	signoff run $(CONFIG)
 
 clean:
