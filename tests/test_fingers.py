@@ -9,8 +9,8 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import fingers  # noqa: E402
 
-CASE = ROOT / "tests" / "cases" / "extracted_fingers.spice"
-SCHEMATIC = ROOT / "tests" / "cases" / "schematic_fingers.spice"
+CASE = ROOT / "tests" / "cases" / "extracted_fingers.sp"
+SCHEMATIC = ROOT / "tests" / "cases" / "schematic_fingers.sp"
 
 
 def devices(lines):
