@@ -167,9 +167,16 @@ def write_doc(results):
               "## Results", ""]
     body, failures = table(results, rows())
     lines += body
-    lines += ["", "## Failures", ""]
-    lines += [f"- {failure}" for failure in failures] or ["None."]
-    DOC.write_text("\n".join(lines) + "\n")
+    return publish(DOC, lines, failures)
+
+
+def publish(doc, lines, failures):
+    """Write a generated record with its failures, list them on the console, and return them."""
+    lines = lines + ["", "## Failures", ""] + ([f"- {failure}" for failure in failures] or ["None."])
+    doc.write_text("\n".join(lines) + "\n")
+    print(f"{doc.relative_to(kit.ROOT)}: {len(failures)} failures")
+    for failure in failures:
+        print(f"  {failure}")
     return failures
 
 
@@ -181,11 +188,7 @@ def main(argv):
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         outcomes = list(pool.map(simulate, tasks))
     results = {(bench, crossing): outcome for (bench, crossing, _), outcome in zip(tasks, outcomes)}
-    failures = write_doc(results)
-    print(f"{DOC.relative_to(kit.ROOT)}: {len(failures)} failures")
-    for failure in failures:
-        print(f"  {failure}")
-    return 1 if failures else 0
+    return 1 if write_doc(results) else 0
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from opal_strip import kit, post
-from opal_strip.crossings import commit
+from opal_strip.crossings import commit, publish
 from opal_strip.measure import MeasureError
 
 CORNERS = ["tt", "ss_hot", "ff_cold"]
@@ -173,10 +173,7 @@ def write_doc(results, residual_max):
             cells.append(fmt(*results[("settling", corner, seed)], "residual_pct", 3))
         lines.append(f"| {seed} | " + " | ".join(cells) + " |")
 
-    lines += ["", "## Failures", ""]
-    lines += [f"- {failure}" for failure in failures] or ["None."]
-    DOC.write_text("\n".join(lines) + "\n")
-    return failures
+    return publish(DOC, lines, failures)
 
 
 def main(argv):
@@ -192,11 +189,7 @@ def main(argv):
         outcomes = list(pool.map(simulate, tasks))
     results = {(bench, corner, seed): outcome
                for (bench, corner, seed, _), outcome in zip(tasks, outcomes)}
-    failures = write_doc(results, residual_max)
-    print(f"{DOC.relative_to(kit.ROOT)}: {len(failures)} failures")
-    for failure in failures:
-        print(f"  {failure}")
-    return 1 if failures else 0
+    return 1 if write_doc(results, residual_max) else 0
 
 
 if __name__ == "__main__":
