@@ -36,15 +36,41 @@ class KitError(RuntimeError):
     pass
 
 
-def leaf_cells():
-    """The leaf blocks' netlists, as signoff lists them, for decks run outside signoff."""
-    return "".join((ROOT / "cells" / f"{name}.sp").read_text() for name in LEAVES)
+EXTRACTED = {"preamp_core": ROOT / "build" / "extracted" / "preamp_core.merged.spice"}
+
+
+def leaf_cells(extracted=False):
+    """The leaf blocks' netlists, as signoff lists them, for decks run outside signoff.
+
+    With extracted, the drawn core comes from its merged extraction (made by make extract).
+    """
+    texts = []
+    for name in LEAVES:
+        path = EXTRACTED.get(name) if extracted else None
+        if path is not None and not path.is_file():
+            raise KitError(f"{path}: no extraction, run make extract first")
+        texts.append((path or ROOT / "cells" / f"{name}.sp").read_text())
+    return "".join(texts)
 
 
 def bench_deck(bench, header, cells):
     """A bench deck of benches/ with the model lines and cells put after its title line."""
     title, body = (ROOT / "benches" / bench).read_text().split("\n", 1)
     return f"{title}\n{header}\n{cells}\n{body}"
+
+
+FRAME_INCLUDE = ".include $ROOT/benches/frame.sp"
+DETECTOR = "xdet in drive detector"
+
+
+def with_detector(deck, cdet):
+    """A bench deck whose frame is written out with the detector's capacitance set to cdet (F)."""
+    frame = (ROOT / "benches" / "frame.sp").read_text()
+    if deck.count(FRAME_INCLUDE) != 1:
+        raise KitError("the deck does not include the bench frame exactly once")
+    if frame.count(DETECTOR + "\n") != 1:
+        raise KitError(f"the bench frame has no single '{DETECTOR}' line")
+    return deck.replace(FRAME_INCLUDE, frame.replace(DETECTOR + "\n", f"{DETECTOR} cdet={cdet:.6g}\n"))
 
 
 def kit_root():
