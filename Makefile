@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/opal_strip.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup tables test main signoff crossings mismatch clean
+.PHONY: setup tables test main signoff crossings mismatch model-record clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -29,6 +29,10 @@ crossings: setup
 
 mismatch: setup
 	$(PYTHON) -m opal_strip.mismatch
+
+# the noise model's fits, predictions and width optimum beside transistor points, on the extracted core
+model-record: tables extract
+	$(PYTHON) -m opal_strip.model_record
 
 # the drawn preamplifier core, the project's own latch-up and wide-metal checks on it, and its picture
 .PHONY: layout rules
