@@ -2,6 +2,7 @@
 
 python3 -m opal_strip.model_record [FOLDER]   runs outside signoff on the extracted core and
 writes doc/model.md and doc/model_enc.png.
+python3 -m opal_strip.model_record --render [FOLDER]   writes them again from the runs in FOLDER.
 """
 
 import math
@@ -19,12 +20,12 @@ from scipy import optimize, signal
 from opal_strip import kit, measure, model, model_bench, post, width
 from opal_strip.crossings import commit, publish
 from opal_strip.measure import MeasureError
-from opal_strip.points import transistor_point
+from opal_strip.points import read_point, transistor_point
 
 DOC = kit.ROOT / "doc" / "model.md"
 PLOT = kit.ROOT / "doc" / "model_enc.png"
 GMID_TABLE = kit.ROOT / "build" / "gmid" / "nmos_l0.5.csv"
-PARALLEL = 2
+PARALLEL = 5
 # (detector capacitance, time scale); the fit runs are at 2, 10 and 20 pF and time scale 1
 POINTS = [(2e-12, 1.0), (5e-12, 1.0), (10e-12, 1.0), (20e-12, 1.0), (10e-12, 0.7), (10e-12, 1.5)]
 TOLERANCE_PCT = {"gain_mv_fc": 5, "peaking_ns": 10, "enc_e": 10, "supply_fc": 25}
@@ -149,12 +150,19 @@ def input_operating_point(folder):
             f".control\nsave {probe}\noptran 0 0 0 10n 20u 10u\nop\n"
             f"echo \"ids $&{probe}\" > state.txt\n.endc\n.end\n")
     kit.run(deck, folder)
-    return post._records(Path(folder) / "state.txt", "NAME VALUE", 2)[0][1][0]
+    return read_operating_point(folder)
 
 
-def width_optimum(corner_model, folder):
+def read_operating_point(folder):
+    (name, (current,)), = post._records(Path(folder) / "state.txt", "NAME VALUE", 2)
+    if name != "ids":
+        raise MeasureError(f"{folder}/state.txt holds {name}, not ids")
+    return current
+
+
+def width_optimum(corner_model, folder, render=False):
     """The model's ENC against the input width, and the transistors' sweep, at tt and 10 pF."""
-    current = abs(input_operating_point(folder / "op"))
+    current = abs(read_operating_point(folder / "op") if render else input_operating_point(folder / "op"))
     table = np.genfromtxt(GMID_TABLE, delimiter=",", names=True)
     order = np.argsort(table["id_w"])
     id_w, gm_id, cgg_w = table["id_w"][order], table["gm_id"][order], table["cgg_w"][order]
@@ -180,7 +188,8 @@ def width_optimum(corner_model, folder):
     for step, factor in enumerate(width.FACTORS):
         cells, scaled_width = width.scaled(netlist, factor)
         run = folder / f"width_{step}"
-        kit.run(kit.bench_deck("noise.sp", kit.header("tt"), cells), run)
+        if not render:
+            kit.run(kit.bench_deck("noise.sp", kit.header("tt"), cells), run)
         sweep.append((factor, scaled_width, dict(post.noise(run))["enc_e"]))
     return current, width_um, encs, sweep
 
@@ -188,17 +197,23 @@ def width_optimum(corner_model, folder):
 # the record
 
 def corner_task(task):
-    corner, folder = task
+    corner, folder, render = task
     try:
-        points = model_bench.run_points(kit.header(corner), kit.leaf_cells(extracted=True), folder)
+        if render:
+            points = [model_bench.read_point(folder / f"cdet_{cdet * 1e12:g}p", cdet,
+                                             model_bench.injection_capacitance())
+                      for cdet in model_bench.CAPACITANCES]
+        else:
+            points = model_bench.run_points(kit.header(corner), kit.leaf_cells(extracted=True), folder)
         corner_model = CornerModel(points, folder)
     except (MeasureError, kit.KitError) as error:
         return corner, None, {}, [f"{corner}: model fit: {str(error).strip().splitlines()[0]}"]
     transistor, failures = {}, []
     for cdet, scale in POINTS:
+        point_folder = folder / f"point_{cdet * 1e12:g}p_{scale:g}"
         try:
-            transistor[(cdet, scale)] = transistor_point(
-                corner, cdet, scale, folder / f"point_{cdet * 1e12:g}p_{scale:g}")
+            transistor[(cdet, scale)] = (read_point(point_folder) if render else
+                                         transistor_point(corner, cdet, scale, point_folder))
         except (MeasureError, kit.KitError) as error:
             failures.append(f"{corner}, {cdet * 1e12:g} pF, time scale {scale:g}: no figure"
                             f" ({str(error).strip().splitlines()[0]})")
@@ -250,7 +265,9 @@ def write_doc(models, transistors, failures, widths):
         " separate the series noise, which grows with Ctot², from the parallel noise, which does"
         " not, and give Cin, which the predictions against detector capacitance need. A current"
         " and a voltage source at the input would separate them as well, but give no Cin."
-        " A1, A2 and A3 come from the 10 pF run's own 1 fC pulse, the channel's weighting function.",
+        " A1, A2 and A3 come from the 10 pF run's own 1 fC pulse, the channel's weighting function."
+        " The model's ENC at 10 pF against the transistors' is what the model bench prints as"
+        " enc_error_pct for the model_enc row, from the same three runs.",
         "",
         "Gain and peaking time are predicted by a CR-RC² of time constant τ0 behind the"
         " preamplifier's rise, one pole whose time constant grows with Ctot, and the charge"
@@ -262,12 +279,14 @@ def write_doc(models, transistors, failures, widths):
         "## Parameters",
         "",
         "| Corner | ew (nV/√Hz) | Af at 1 Hz (nV/√Hz) | in (fA/√Hz) | Cin (pF) | input device ew (nV/√Hz)"
-        " | A1 | A2 | A3 | τ (ns) | optimum τ (ns) | τ0 (ns) | rise (ns) | A0·Cf (pF) | fit rms (%) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        " | A1 | A2 | A3 | τ (ns) | optimum τ (ns) | τ0 (ns) | rise (ns) | A0·Cf (pF) | fit rms (%)"
+        " | model ENC (e) | transistor ENC (e) | error (%) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, corner_model in models.items():
         densities, shape = corner_model.densities, corner_model.design.shape
         fit_rms = max(model.fit_error_pct(densities, point.run) for point in corner_model.points)
+        enc = model.enc_electrons(densities, model_bench.DESIGN_CDET, shape)
         lines.append(
             f"| {corner} | {math.sqrt(2 * densities.ew2) * 1e9:.3f} | {math.sqrt(2 * densities.af) * 1e9:.4g}"
             f" | {math.sqrt(2 * densities.in2) * 1e15:.4g} | {densities.cin * 1e12:.3f}"
@@ -275,7 +294,8 @@ def write_doc(models, transistors, failures, widths):
             f" | {shape.a3:.3f} | {shape.tau * 1e9:.2f}"
             f" | {model.optimum_peaking(densities, model_bench.DESIGN_CDET, shape) * 1e9:.1f}"
             f" | {corner_model.tau0 * 1e9:.2f} | {corner_model.rise * 1e9:.2f}"
-            f" | {corner_model.loop * 1e12:.3g} | {fit_rms:.1f} |")
+            f" | {corner_model.loop * 1e12:.3g} | {fit_rms:.1f} | {enc:.1f} | {corner_model.design.enc_e:.1f}"
+            f" | {(enc / corner_model.design.enc_e - 1) * 100:+.2f} |")
     lines += ["", "For reference, the analytic CR-RC² has A1, A2, A3 = "
               f"{model.CR_RC2.a1:.3f}, {model.CR_RC2.a2:.3f}, {model.CR_RC2.a3:.3f}, and the"
               " symmetric piecewise-quadratic weighting function 2.67, 1.15, 0.77.", "",
@@ -321,8 +341,10 @@ def write_doc(models, transistors, failures, widths):
 
 
 def main(argv):
+    render = "--render" in argv
+    argv = [argument for argument in argv if argument != "--render"]
     folder = Path(argv[0]) if argv else kit.ROOT / "build" / "model_record"
-    tasks = [(corner, folder / corner) for corner in kit.CORNERS]
+    tasks = [(corner, folder / corner, render) for corner in kit.CORNERS]
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         outcomes = list(pool.map(corner_task, tasks))
     models, transistors, failures = {}, {}, []
@@ -334,7 +356,7 @@ def main(argv):
     widths = None
     if "tt" in models:
         try:
-            widths = width_optimum(models["tt"], folder / "width")
+            widths = width_optimum(models["tt"], folder / "width", render)
         except (MeasureError, kit.KitError) as error:
             failures.append(f"tt: width optimum: {str(error).strip().splitlines()[0]}")
     return 1 if write_doc(models, transistors, failures, widths) else 0

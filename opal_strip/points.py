@@ -168,15 +168,18 @@ def transistor_point(corner, cdet, time_scale, folder, extracted=True):
     folder = Path(folder)
     header = kit.header(corner)
     cells = kit.leaf_cells(extracted=extracted)
-    figures = {}
     for bench in BENCHES:
         run_folder = folder / bench
         if run_folder.exists():
             shutil.rmtree(run_folder)
         # no time limit, because the extracted core's runs take minutes on a loaded machine
         kit.run(point_deck(bench, header, cells, cdet, time_scale), run_folder, timeout=None)
-        figures[bench] = post.BENCHES[bench](run_folder)
+    return read_point(folder)
 
+
+def read_point(folder):
+    """The figures of a point from its benches' run folders."""
+    figures = {bench: post.BENCHES[bench](Path(folder) / bench) for bench in BENCHES}
     point = {
         "gain_mv_fc": _figure(figures["pulse"], "gain_mv_fc", "pulse"),
         "peaking_ns": _figure(figures["pulse"], "peaking_ns", "pulse"),
