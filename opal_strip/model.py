@@ -228,19 +228,22 @@ def fit_error_pct(densities, run):
 
 # capacitive matching of the input device
 
-def input_width_optimum(densities, device, cdet, shape, factors, gm_of, cgg_of):
+def input_width_optimum(densities, device, branch, cdet, shape, factors, gm_of, cgg_of):
     """ENC against the input device's width factor, at fixed drain current.
 
-    device holds the input device's own series densities (ew2, af) at factor 1. Its white
-    density scales as 1/gm, its 1/f density as 1/W, and its gate capacitance replaces its
-    share of cin. gm_of and cgg_of give gm and Cgg at a width factor.
+    device holds the input device's own densities at factor 1, branch those of the rest of the
+    preamplifier. The input device's white density scales as 1/gm and its 1/f density as 1/W.
+    The rest of the preamplifier's series noise is current noise turned into voltage by the
+    input device, so it scales as 1/gm^2; its parallel noise stays. The input device's gate
+    capacitance replaces its share of cin. gm_of and cgg_of give gm and Cgg at a width factor.
     """
     gm_1, cgg_1 = gm_of(1.0), cgg_of(1.0)
     encs = []
     for factor in factors:
+        transfer = gm_1 / gm_of(factor)
         scaled = Densities(
-            densities.ew2 - device.ew2 + device.ew2 * gm_1 / gm_of(factor),
-            densities.af - device.af + device.af / factor,
+            densities.ew2 + device.ew2 * (transfer - 1) + branch.ew2 * (transfer ** 2 - 1),
+            densities.af + device.af * (1 / factor - 1) + branch.af * (transfer ** 2 - 1),
             densities.in2,
             densities.cin - cgg_1 + cgg_of(factor))
         encs.append(enc_electrons(scaled, cdet, shape))

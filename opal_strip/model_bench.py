@@ -22,6 +22,7 @@ from opal_strip.measure import MeasureError
 CAPACITANCES = (2e-12, 10e-12, 20e-12)
 DESIGN_CDET = 10e-12
 INPUT_DEVICE = post.INPUT_DEVICE
+PREAMPLIFIER = "xchan.xpre."
 # the weighting function is read from a little before the charge to the end of the record
 LEAD = 2e-9
 
@@ -40,6 +41,7 @@ class Point:
     cdet: float
     run: model.Run
     device: model.Run
+    branch: model.Run
     shape: model.Shape
     enc_e: float
 
@@ -66,10 +68,15 @@ def read_point(folder, cdet, cinj):
     low, high = post.NOISE_BAND
     band = (frequency >= low) & (frequency <= high)
     density = model.input_density(frequency, onoise, named["inoise_spectrum"], cinj)[band]
-    device_share = (paths[INPUT_DEVICE][band] / onoise[band]) ** 2
     run = model.Run(cdet, frequency[band], density, onoise[band] ** 2)
-    device = model.Run(cdet, frequency[band], density * device_share, paths[INPUT_DEVICE][band] ** 2)
-    return Point(cdet, run, device, pulse_shape, enc)
+
+    def group(names):
+        output = sum(paths[name][band] ** 2 for name in names)
+        return model.Run(cdet, frequency[band], density * output / onoise[band] ** 2, output)
+    rest = [name for name in paths if name.startswith(PREAMPLIFIER) and name != INPUT_DEVICE]
+    if not rest:
+        raise MeasureError(f"{folder}: noise listing has no preamplifier device beside {INPUT_DEVICE}")
+    return Point(cdet, run, group([INPUT_DEVICE]), group(rest), pulse_shape, enc)
 
 
 def error_pct(predicted, simulated):

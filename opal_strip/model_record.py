@@ -32,6 +32,7 @@ TOLERANCE_PCT = {"gain_mv_fc": 5, "peaking_ns": 10, "enc_e": 10, "supply_fc": 25
 FIGURES = [("gain_mv_fc", "gain (mV/fC)"), ("peaking_ns", "peaking time (ns)"),
            ("enc_e", "ENC (e rms)"), ("supply_fc", "supply step (fC)")]
 PULSE_WINDOW = 150e-9
+LOOP_RESOLVED = 1000
 GRID = np.linspace(0, 400e-9, 8001)
 WIDTH_FACTORS = np.exp(np.linspace(math.log(0.25), math.log(4), 97))
 
@@ -66,6 +67,7 @@ class CornerModel:
         self.densities = model.fit([point.run for point in points])
         self.design, = [point for point in points if point.cdet == model_bench.DESIGN_CDET]
         self.device = model.fit([self.design.device], cin=self.densities.cin, parallel=False)
+        self.branch = model.fit([self.design.branch], cin=self.densities.cin)
         self.points = points
         self.supply_voltage = None
 
@@ -163,6 +165,8 @@ def read_operating_point(folder):
 def width_optimum(corner_model, folder, render=False):
     """The model's ENC against the input width, and the transistors' sweep, at tt and 10 pF."""
     current = abs(read_operating_point(folder / "op") if render else input_operating_point(folder / "op"))
+    if not GMID_TABLE.is_file():
+        raise MeasureError(f"{GMID_TABLE}: no gm/ID table, run make tables first")
     table = np.genfromtxt(GMID_TABLE, delimiter=",", names=True)
     order = np.argsort(table["id_w"])
     id_w, gm_id, cgg_w = table["id_w"][order], table["gm_id"][order], table["cgg_w"][order]
@@ -180,7 +184,7 @@ def width_optimum(corner_model, folder, render=False):
     def cgg_of(factor):
         return np.interp(density(factor), id_w, cgg_w) * factor * width_um
 
-    encs = model.input_width_optimum(corner_model.densities, corner_model.device,
+    encs = model.input_width_optimum(corner_model.densities, corner_model.device, corner_model.branch,
                                      model_bench.DESIGN_CDET, corner_model.design.shape,
                                      WIDTH_FACTORS, gm_of, cgg_of)
     sweep = []
@@ -225,31 +229,54 @@ def corner_task(task):
 
 
 def plot(models, transistors):
-    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    figure, (by_capacitance, by_time) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100, sharey=True)
     capacitances = np.linspace(2e-12, 20e-12, 37)
+    scales = np.linspace(0.5, 2.0, 31)
     for color, (corner, corner_model) in zip(plt.cm.tab10.colors, models.items()):
-        line = [corner_model.predict(cdet, 1.0)["enc_e"] for cdet in capacitances]
-        axis.plot(capacitances * 1e12, line, color=color, label=f"{corner} model")
-        points = [(cdet, figures["enc_e"]) for (cdet, scale), figures in transistors[corner].items()
-                  if scale == 1.0]
-        if points:
-            axis.plot([cdet * 1e12 for cdet, _ in points], [enc for _, enc in points], "o",
-                      color=color, markersize=4)
-    axis.set_xlabel("detector capacitance (pF)")
-    axis.set_ylabel("ENC (e rms)")
-    axis.set_title("model (lines) and extracted-core transistors (dots)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
+        by_capacitance.plot(capacitances * 1e12,
+                            [corner_model.predict(cdet, 1.0)["enc_e"] for cdet in capacitances],
+                            color=color, label=corner)
+        predicted = [corner_model.predict(model_bench.DESIGN_CDET, scale) for scale in scales]
+        by_time.plot([figures["peaking_ns"] for figures in predicted],
+                     [figures["enc_e"] for figures in predicted], color=color, label=corner)
+        for (cdet, scale), figures in transistors[corner].items():
+            if scale == 1.0:
+                by_capacitance.plot(cdet * 1e12, figures["enc_e"], "o", color=color, markersize=4)
+            if cdet == model_bench.DESIGN_CDET:
+                by_time.plot(figures["peaking_ns"], figures["enc_e"], "o", color=color, markersize=4)
+    by_capacitance.set_xlabel("detector capacitance (pF)")
+    by_capacitance.set_ylabel("ENC (e rms)")
+    by_time.set_xlabel("peaking time at 10 pF (ns)")
+    for axis in (by_capacitance, by_time):
+        axis.grid(alpha=0.3)
+    by_capacitance.legend(fontsize=7)
+    figure.suptitle("ENC from the model (lines) and the extracted-core transistors (dots)", fontsize=10)
     figure.tight_layout()
     figure.savefig(PLOT)
 
 
-def write_doc(models, transistors, failures, widths):
+def loop_text(corner_model):
+    """The fitted loop gain at 10 pF; above LOOP_RESOLVED the pulses cannot tell it from infinite."""
+    loop = corner_model.loop / corner_model.ctot(model_bench.DESIGN_CDET)
+    return f"{loop:.3g}" if loop < LOOP_RESOLVED else f"over {LOOP_RESOLVED:g}"
+
+
+def least_enc(sweep):
+    """The sweep's row of least ENC, the smaller width factor on a tie."""
+    if not sweep:
+        raise MeasureError("no width sweep to take the least ENC of")
+    return min(sweep, key=lambda row: (row[2], row[0]))
+
+
+def write_doc(models, transistors, failures, widths, ran_on):
+    written = commit()
+    origin = ("It was generated on commit " + written if ran_on == written else
+              "It was written on commit " + written + " from runs made on commit " + ran_on)
     lines = [
         "# Noise and error model",
         "",
         "This file is written by `python3 -m opal_strip.model_record` (`make model-record`) and is"
-        " not edited by hand. It was generated on commit " + commit() + ". Every run is on the"
+        " not edited by hand. " + origin + ". Every run is on the"
         " extracted preamplifier core, outside signoff.",
         "",
         "The model follows \"The state-of-the-art of low noise design in particle physics\","
@@ -271,15 +298,16 @@ def write_doc(models, transistors, failures, widths):
         "",
         "Gain and peaking time are predicted by a CR-RC² of time constant τ0 behind the"
         " preamplifier's rise, one pole whose time constant grows with Ctot, and the charge"
-        " amplifier's finite loop gain A0·Cf. τ0 and the rise are fitted to the 10 pF pulse,"
-        " A0·Cf to the gains at 2 and 20 pF. The supply step is referred to the input as a voltage"
+        " amplifier's finite loop gain A0·Cf. τ0, the rise and A0·Cf are fitted to the 2, 10 and"
+        " 20 pF pulses together. A loop gain over 1000 means that the pulses change with the"
+        " detector through the rise alone, within what the fit resolves. The supply step is referred to the input as a voltage"
         " on Ctot, set from the 10 pF point, so its charge grows with Ctot and does not depend on τ."
         " A time scale k multiplies the shaper's resistors (and so τ0), as the transistor points do.",
         "",
         "## Parameters",
         "",
         "| Corner | ew (nV/√Hz) | Af at 1 Hz (nV/√Hz) | in (fA/√Hz) | Cin (pF) | input device ew (nV/√Hz)"
-        " | A1 | A2 | A3 | τ (ns) | optimum τ (ns) | τ0 (ns) | rise (ns) | A0·Cf (pF) | fit rms (%)"
+        " | A1 | A2 | A3 | τ (ns) | optimum τ (ns) | τ0 (ns) | rise (ns) | A0·Cf/Ctot | fit rms (%)"
         " | model ENC (e) | transistor ENC (e) | error (%) |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
@@ -294,7 +322,7 @@ def write_doc(models, transistors, failures, widths):
             f" | {shape.a3:.3f} | {shape.tau * 1e9:.2f}"
             f" | {model.optimum_peaking(densities, model_bench.DESIGN_CDET, shape) * 1e9:.1f}"
             f" | {corner_model.tau0 * 1e9:.2f} | {corner_model.rise * 1e9:.2f}"
-            f" | {corner_model.loop * 1e12:.3g} | {fit_rms:.1f} | {enc:.1f} | {corner_model.design.enc_e:.1f}"
+            f" | {loop_text(corner_model)} | {fit_rms:.1f} | {enc:.1f} | {corner_model.design.enc_e:.1f}"
             f" | {(enc / corner_model.design.enc_e - 1) * 100:+.2f} |")
     lines += ["", "For reference, the analytic CR-RC² has A1, A2, A3 = "
               f"{model.CR_RC2.a1:.3f}, {model.CR_RC2.a2:.3f}, {model.CR_RC2.a3:.3f}, and the"
@@ -320,21 +348,30 @@ def write_doc(models, transistors, failures, widths):
     if widths is not None:
         current, width_um, encs, sweep = widths
         best = WIDTH_FACTORS[int(np.argmin(encs))]
-        swept = min(sweep, key=lambda row: (row[2], row[0]))
+        swept = least_enc(sweep)
         lines += ["", "## Input width at tt", "",
                   f"The input device carries {current * 1e3:.3g} mA at {width_um:g} µm. At fixed"
                   " current its white density is scaled as 1/gm and its 1/f density as 1/W, and its"
                   " gate capacitance replaces its share of Cin, with gm and Cgg per width from the"
-                  " kit's gm/ID table at L = 0.5 µm (`make tables`). The rest of the densities"
-                  " stays. The transistor sweep is the width bench's, run here with the same"
-                  " factors.", "",
+                  " kit's gm/ID table at L = 0.5 µm (`make tables`). The series noise of the rest"
+                  " of the preamplifier is current noise that the input device turns into voltage,"
+                  " so it is scaled as 1/gm². The densities of each group are fitted to its own"
+                  " devices' share of the 10 pF run's noise listing. The shaper's and the"
+                  " detector's noise stay. The transistor sweep is the width bench's, run here"
+                  " with the same factors.", "",
                   "| Width factor | Width (µm) | Transistor ENC (e) | Model ENC (e) |", "|---|---|---|---|"]
         for factor, scaled_width, enc in sweep:
             modelled = float(np.interp(math.log(factor), np.log(WIDTH_FACTORS), encs))
             lines.append(f"| {factor:.3f} | {scaled_width:g} | {enc:.1f} | {modelled:.1f} |")
+        drawn = [enc for factor, _, enc in sweep if factor == 1.0]
+        if len(drawn) != 1:
+            raise MeasureError("the width sweep has no single run at the drawn width")
+        modelled_drawn = float(np.interp(0.0, np.log(WIDTH_FACTORS), encs))
         lines += ["", f"The model's optimum is at {best:.2f} times the drawn width"
                   f" ({best * width_um:.0f} µm), the sweep's least ENC at {swept[0]:.2f} times"
-                  f" ({swept[1]:g} µm, {swept[2]:.1f} e)."]
+                  f" ({swept[1]:g} µm, {swept[2]:.1f} e). At the drawn width the model's ENC is"
+                  f" {(modelled_drawn / float(np.min(encs)) - 1) * 100:.1f} % over its own minimum,"
+                  f" the sweep's {(drawn[0] / swept[2] - 1) * 100:.1f} %."]
     plot(models, transistors)
     lines += ["", "![ENC against detector capacitance](model_enc.png)"]
     return publish(DOC, lines, failures)
@@ -344,6 +381,12 @@ def main(argv):
     render = "--render" in argv
     argv = [argument for argument in argv if argument != "--render"]
     folder = Path(argv[0]) if argv else kit.ROOT / "build" / "model_record"
+    folder.mkdir(parents=True, exist_ok=True)
+    if render:
+        ran_on = (folder / "commit.txt").read_text().strip() if (folder / "commit.txt").is_file() else "unknown"
+    else:
+        ran_on = commit()
+        (folder / "commit.txt").write_text(ran_on + "\n")
     tasks = [(corner, folder / corner, render) for corner in kit.CORNERS]
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         outcomes = list(pool.map(corner_task, tasks))
@@ -359,7 +402,7 @@ def main(argv):
             widths = width_optimum(models["tt"], folder / "width", render)
         except (MeasureError, kit.KitError) as error:
             failures.append(f"tt: width optimum: {str(error).strip().splitlines()[0]}")
-    return 1 if write_doc(models, transistors, failures, widths) else 0
+    return 1 if write_doc(models, transistors, failures, widths, ran_on) else 0
 
 
 if __name__ == "__main__":

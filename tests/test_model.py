@@ -161,9 +161,25 @@ def test_width_optimum_of_matching_in_the_ideal_case():
     device = model.Densities(TRUE.ew2, 0.0, 0.0, 0.0)
     densities = model.Densities(TRUE.ew2, 0.0, 0.0, cgg + 1e-12)
     factors = np.linspace(0.5, 10, 1901)
-    encs = model.input_width_optimum(densities, device, 10e-12, model.Shape(1.7, 1.1, 1.3, 2e-8),
+    silent = model.Densities(0.0, 0.0, 0.0, 0.0)
+    encs = model.input_width_optimum(densities, device, silent, 10e-12, model.Shape(1.7, 1.1, 1.3, 2e-8),
                                      factors, lambda k: k, lambda k: k * cgg)
     assert factors[np.argmin(encs)] == pytest.approx(11e-12 / cgg, abs=0.01)
+
+
+@pytest.mark.parametrize("group, expected", [("device", 11 / 6), ("branch", 11 / 2)])
+def test_width_optimum_in_strong_inversion(group, expected):
+    # gm grows as the root of W at fixed current: the input device's own noise puts the optimum
+    # at a third of the rest of the capacitance, the branch's current noise at all of it
+    cgg = 2e-12
+    silent = model.Densities(0.0, 0.0, 0.0, 0.0)
+    noisy = model.Densities(TRUE.ew2, 0.0, 0.0, 0.0)
+    device, branch = (noisy, silent) if group == "device" else (silent, noisy)
+    densities = model.Densities(TRUE.ew2, 0.0, 0.0, cgg + 1e-12)
+    factors = np.linspace(0.5, 10, 1901)
+    encs = model.input_width_optimum(densities, device, branch, 10e-12, model.Shape(1.7, 1.1, 1.3, 2e-8),
+                                     factors, np.sqrt, lambda k: k * cgg)
+    assert factors[np.argmin(encs)] == pytest.approx(expected, abs=0.01)
 
 
 # the model bench

@@ -44,3 +44,19 @@ def test_compare_marks_misses_in_both_directions():
     assert cells[2] == "-7.0 missed"
     assert cells[8] == "+11.1 missed"
     assert [failure[1] for failure in failures] == ["gain_mv_fc", "enc_e"]
+
+
+@pytest.mark.parametrize("sweep, expected", [
+    ([(0.5, 700.0, 640.0), (1.0, 1400.0, 612.0), (2.0, 2800.0, 630.0)], 1.0),
+    ([(2.0, 2800.0, 630.0), (1.0, 1400.0, 612.0), (0.5, 700.0, 640.0)], 1.0),
+    ([(0.5, 700.0, 600.0), (1.0, 1400.0, 612.0)], 0.5),
+    ([(1.0, 1400.0, 612.0), (0.5, 700.0, 600.0)], 0.5),
+    ([(2.0, 2800.0, 612.0), (1.0, 1400.0, 612.0)], 1.0),
+])
+def test_least_enc_whatever_the_order(sweep, expected):
+    assert model_record.least_enc(sweep)[0] == expected
+
+
+def test_least_enc_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        model_record.least_enc([])

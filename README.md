@@ -81,6 +81,7 @@ Other targets:
 | `make signoff` | runs the whole sign-off of the channel |
 | `make crossings` | runs start-up, stability, supply, pulse and levels at the crossings of process, passives, supply and temperature and writes doc/crossings.md |
 | `make mismatch` | runs the settling and channel benches over 16 fixed seeds at tt, ss_hot and ff_cold and writes doc/mismatch.md |
+| `make model-record` | fits the noise model at every corner, sets its gain, peaking time, ENC and supply-charge predictions beside transistor points at 2 to 20 pF and two shaper time scales, finds its input-width optimum beside the width sweep's, and writes doc/model.md |
 
 CI runs `bash .ci/run`, which installs the packages, builds the tables, runs the tests, draws,
 checks and extracts the core, and runs `signoff run` on signoff/opal_strip.toml and
@@ -93,7 +94,7 @@ signoff/preamp.toml.
 | cells/ | one SPICE subcircuit a block: bias, preamp_core (drawn), preamp_bias, amp, follower, and the levels preamp, lowpass1, lowpass2 and channel |
 | layout/ | the core's gdstk script, its rule checks, the finger merge and the picture |
 | benches/ | ngspice testbenches and the detector model |
-| opal_strip/ | measurements, sizing tables, the width sweep, the crossings and mismatch runs |
+| opal_strip/ | measurements, sizing tables, the noise and error model with its bench and record, the width sweep, the transistor points, the crossings and mismatch runs |
 | tests/ | pytest cases, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the signoff configurations, the locked limits and the pending list |
-| doc/ | datasheet, design review, gm/ID tables, crossings and mismatch records, design notes |
+| doc/ | datasheet, design review, gm/ID tables, the model, crossings, mismatch and other long records, design notes |
