@@ -13,7 +13,9 @@ it. With the rest of the preamplifier's series densities fitted to its own devic
 noise listing and scaled as 1/gm², the model's optimum moved to 2.31 times, with 4.8 % of ENC to
 gain at its optimum against 0.2 % in the sweep (model record of commit bab2e7b's runs).
 
-The model now brackets the sweep from the other side. Its gate capacitance comes from the table
-at a drain-source voltage of 0.6 V, where the input device sits near 0.3 V, and the sweep keeps
-the extracted junction areas of the drawn width, so the sweep's own Cin grows less than the
-model's. Both curves stay within 5 % of their minimum from 0.7 to 2.8 times the drawn width.
+The model now lies on the other side of the sweep, and the rest of the difference has not been
+traced. Two causes are open and were not run: the gate capacitance is read from the table at a
+drain-source voltage of 0.6 V, where the input device sits near 0.3 V, and the model keeps the
+10 pF weighting function while a wider device's Cin slows the preamplifier's rise and lengthens
+the peaking time. Both curves stay within 5 % of their minimum from 1 to 2.8 times the drawn
+width.
