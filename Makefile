@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/opal_strip.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup tables test main signoff crossings mismatch model-record clean
+.PHONY: setup tables test main signoff crossings mismatch model-record currents clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -33,6 +33,10 @@ mismatch: setup
 # the noise model's fits, predictions and width optimum beside transistor points, on the extracted core
 model-record: tables extract
 	$(PYTHON) -m opal_strip.model_record
+
+# branch currents at the operating point at every corner, on the extracted core
+currents: setup extract
+	$(PYTHON) -m opal_strip.currents
 
 # the drawn preamplifier core, the project's own latch-up and wide-metal checks on it, and its picture
 .PHONY: layout rules

@@ -81,6 +81,7 @@ Other targets:
 | `make signoff` | runs the whole sign-off of the channel |
 | `make crossings` | runs start-up, stability, supply, pulse and levels at the crossings of process, passives, supply and temperature and writes doc/crossings.md |
 | `make mismatch` | runs the settling and channel benches over 16 fixed seeds at tt, ss_hot and ff_cold and writes doc/mismatch.md |
+| `make currents` | reads the main branch currents at the operating point at every corner and writes doc/currents.md |
 | `make model-record` | fits the noise model at every corner, sets its gain, peaking time, ENC and supply-charge predictions beside transistor points at 2 to 20 pF and two shaper time scales, finds its input-width optimum beside the width sweep's, and writes doc/model.md |
 
 CI runs `bash .ci/run`, which installs the packages, builds the tables, runs the tests, draws,
