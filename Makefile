@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/opal_strip.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup tables test main signoff crossings mismatch clean
+.PHONY: setup tables test main signoff crossings mismatch linearity-long spectra clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -27,8 +27,15 @@ clean:
 crossings: setup
 	$(PYTHON) -m opal_strip.crossings
 
-mismatch: setup
+# long records on the extracted core
+mismatch: setup extract
 	$(PYTHON) -m opal_strip.mismatch
+
+linearity-long: setup extract
+	$(PYTHON) -m opal_strip.linearity_long
+
+spectra: setup extract
+	$(PYTHON) -m opal_strip.spectra
 
 # the drawn preamplifier core, the project's own latch-up and wide-metal checks on it, and its picture
 .PHONY: layout rules

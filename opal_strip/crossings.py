@@ -76,14 +76,37 @@ def simulate(task):
         return None, f"no figure: {error}"
 
 
+# the records and pictures that the long runs write
+GENERATED = ["doc/crossings.md", "doc/mismatch.md", "doc/linearity.md", "doc/linearity.png",
+             "doc/spectra.md", "doc/noise_spectrum.png"]
+
+
 def commit():
     """The short hash of HEAD, and whether the tree differs from it outside the generated pages."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=kit.ROOT, capture_output=True,
                           text=True).stdout.strip() or "unknown"
-    changes = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!doc/mismatch.md",
-                              ":!doc/crossings.md"], cwd=kit.ROOT, capture_output=True,
-                             text=True).stdout.strip()
+    changes = subprocess.run(["git", "status", "--porcelain", "--", "."]
+                             + [f":!{path}" for path in GENERATED], cwd=kit.ROOT,
+                             capture_output=True, text=True).stdout.strip()
     return head + (" with uncommitted changes" if changes else "")
+
+
+def failure_reason(error, folder):
+    """The first line of a failed run's error, with ngspice's first error line from its log."""
+    if isinstance(error, subprocess.TimeoutExpired):
+        first = f"ngspice ran past its {error.timeout:g} s time-out"
+    else:
+        first = (str(error).strip().splitlines() or [type(error).__name__])[0]
+    folder = Path(folder)
+    if folder.is_absolute() and folder.is_relative_to(kit.ROOT):
+        first = first.replace(str(folder), str(folder.relative_to(kit.ROOT)))
+    log = folder / "run.log"
+    if log.is_file():
+        errors = [line.strip() for line in log.read_text(errors="replace").splitlines()
+                  if line.strip().lower().startswith("error")]
+        if errors:
+            return f"{first.rstrip(':')}: {errors[0]}"
+    return first
 
 
 def _fault(error):

@@ -1,8 +1,8 @@
-"""The settling residual and the channel's baseline over fixed-seed mismatch samples.
+"""The settling residual, the baseline and the gain over fixed-seed mismatch samples.
 
-python3 -m opal_strip.mismatch [FOLDER]   runs them at three corners and writes doc/mismatch.md.
-This runs outside signoff, on the schematic, because signoff samples only the rows that ask for
-samples, and no row samples the channel bench.
+python3 -m opal_strip.mismatch [FOLDER]   runs them at three corners on the extracted core and
+writes doc/mismatch.md. This runs outside signoff, because signoff samples only the rows that ask
+for samples, and no row samples the channel or the pulse bench.
 """
 
 import subprocess
@@ -14,14 +14,30 @@ from pathlib import Path
 import numpy as np
 
 from opal_strip import kit, post
-from opal_strip.crossings import commit, publish
+from opal_strip.crossings import commit, failure_reason, publish
 from opal_strip.measure import MeasureError
 
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 SEEDS = list(range(1, 17))
 PARALLEL = 2
 DOC = kit.ROOT / "doc" / "mismatch.md"
-RESIDUAL_ROW = "settling_mismatch"
+BENCHES = ["settling", "channel", "pulse"]
+
+# key, bench, printed name, its place among the bench's figures of that name, heading, unit,
+# digits, and the specification's row that holds it (none for the baseline)
+FIGURES = [
+    ("baseline", "channel", "baseline_mv", 0, "Baseline at the comparator input", "mV", 2, None),
+    ("residual", "settling", "residual_pct", 0, "Residual 175 ns after 16 fC", "%", 3,
+     "settling_mismatch"),
+    ("out_1fc", "channel", "out_gain_mv_fc", 0, "Gain at the comparator input, 1 fC", "mV/fC", 3,
+     "function"),
+    ("out_4fc", "channel", "out_gain_mv_fc", 1, "Gain at the comparator input, 4 fC", "mV/fC", 3,
+     "function"),
+    ("out_16fc", "channel", "out_gain_mv_fc", 2, "Gain at the comparator input, 16 fC", "mV/fC", 3,
+     "function"),
+    ("shaper", "pulse", "gain_mv_fc", 0, "Gain at the shaper output, 4 fC", "mV/fC", 3, "gain"),
+    ("peaking", "pulse", "peaking_ns", 0, "Peaking time, 4 fC", "ns", 2, "peaking"),
+]
 
 
 def mismatch_header(corner, seed):
@@ -48,148 +64,201 @@ def spread(values):
             "min": float(values.min()), "max": float(values.max())}
 
 
-def worst_sample(samples):
-    """Seed and value of the largest sample, the lowest seed on a tie."""
+def extremes(samples):
+    """(seed, value) of the least and of the greatest sample, the lowest seed on a tie."""
     if not samples:
-        raise MeasureError("no samples to take the worst of")
+        raise MeasureError("no samples to take the extremes of")
     values = list(samples.values())
     if not all(np.isfinite(values)):
         raise MeasureError("a sample is not finite")
-    seed = min(samples, key=lambda key: (-samples[key], key))
-    return seed, samples[seed]
+    least = min(samples, key=lambda key: (samples[key], key))
+    greatest = min(samples, key=lambda key: (-samples[key], key))
+    return (least, samples[least]), (greatest, samples[greatest])
 
 
 def simulate(task):
     bench, corner, seed, folder = task
     header = kit.header(corner) if seed is None else mismatch_header(corner, seed)
     try:
-        kit.run(kit.bench_deck(f"{bench}.sp", header, kit.leaf_cells()), folder)
-        return dict(post.BENCHES[bench](folder)), None
-    except (kit.KitError, MeasureError, subprocess.TimeoutExpired) as error:
-        return None, str(error).strip().splitlines()[0]
+        kit.run(kit.bench_deck(f"{bench}.sp", header, kit.leaf_cells(extracted=True)), folder)
+    except (kit.KitError, subprocess.TimeoutExpired) as error:
+        return None, "crashed: " + failure_reason(error, folder)
+    try:
+        return list(post.BENCHES[bench](folder)), None
+    except MeasureError as error:
+        return None, f"no figure: {error}"
 
 
-def limit():
-    limits = tomllib.loads((kit.ROOT / "signoff" / "opal_strip.limits.toml").read_text())
-    row, = [row for row in limits["spec"] if row["name"] == RESIDUAL_ROW]
-    return row["max"]
+def pick(figures, name, index):
+    """The index-th figure printed under name, or None when the run printed fewer."""
+    values = [value for key, value in figures if key == name]
+    return values[index] if index < len(values) else None
 
 
-def corner_rows(corner, results, residual_max):
-    """The corner's table cells and its failures, from the runs' figures keyed by (bench, seed)."""
+def limits():
+    """(least, greatest) of every row that FIGURES names, from the specification's limits."""
+    table = tomllib.loads((kit.ROOT / "signoff" / "opal_strip.limits.toml").read_text())
+    rows = {row["name"]: (row.get("min"), row.get("max")) for row in table["spec"]}
+    wanted = {figure[7] for figure in FIGURES if figure[7]}
+    missing = wanted - set(rows)
+    if missing:
+        raise MeasureError(f"the limits file lacks the rows {', '.join(sorted(missing))}")
+    return {name: rows[name] for name in wanted}
+
+
+def limit_text(bounds):
+    if bounds is None:
+        return "none"
+    low, high = bounds
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+
+
+def outside(value, bounds):
+    if bounds is None:
+        return False
+    low, high = bounds
+    return (low is not None and value < low) or (high is not None and value > high)
+
+
+def collect(results, corner, seeds):
+    """Every figure of every seed at a corner, and a failure for each run that gave none."""
+    values = {figure[0]: {} for figure in FIGURES}
     failures = []
-    baselines = {}
-    residuals = {}
-    for seed in SEEDS:
-        for bench, store, name in [("channel", baselines, "baseline_mv"),
-                                   ("settling", residuals, "residual_pct")]:
+    for seed in seeds:
+        for bench in BENCHES:
             figures, error = results[(bench, corner, seed)]
+            where = f"{corner} seed {seed}" if seed is not None else f"{corner} without mismatch"
             if error:
-                failures.append(f"{corner} seed {seed}, {bench} bench: crashed or gave no figure"
-                                f" ({error})")
+                failures.append(f"{where}, {bench} bench: {error}")
+                continue
+            for key, figure_bench, name, index, *_ in FIGURES:
+                if figure_bench != bench:
+                    continue
+                value = pick(figures, name, index)
+                if value is None:
+                    failures.append(f"{where}, {bench} bench: {name} number {index + 1} not printed")
+                else:
+                    values[key][seed] = value
+    return values, failures
+
+
+def lower(heading):
+    return heading[0].lower() + heading[1:]
+
+
+def corner_rows(corner, results, bounds):
+    """Summary table lines of one corner over its seeds, and its failures."""
+    values, failures = collect(results, corner, SEEDS)
+    lines = []
+    for key, _, _, _, heading, unit, digits, row in FIGURES:
+        samples = values[key]
+        limit = bounds.get(row) if row else None
+        cells = [f"{len(samples)} of {len(SEEDS)}"]
+        try:
+            stats = spread(samples.values())
+            if key == "baseline" and stats["sigma"] == 0:
+                raise MeasureError("every sample gives the same baseline, so no mismatch was applied")
+            (low_seed, low), (high_seed, high) = extremes(samples)
+            cells += [f"{stats['mean']:.{digits}f}", f"{stats['sigma']:.{digits}f}",
+                      f"{low:.{digits}f} (seed {low_seed})", f"{high:.{digits}f} (seed {high_seed})"]
+        except MeasureError as error:
+            failures.append(f"{corner}: no spread of the {lower(heading)} ({error})")
+            cells += ["none"] * 4
+        missed = [seed for seed, value in samples.items() if outside(value, limit)]
+        cells += [limit_text(limit) + (f" ({row})" if limit else ""),
+                  str(len(missed)) if limit else ""]
+        lines.append(f"| {corner} | {heading} ({unit}) | " + " | ".join(cells) + " |")
+        failures += [f"{corner} seed {seed}: {lower(heading)} {samples[seed]:.{digits}f} {unit}"
+                     f" against {limit_text(limit)} (row {row})" for seed in sorted(missed)]
+    return lines, failures
+
+
+def sample_table(results, rows, first):
+    """One line a run, given as (label, corner, seed), with every figure or why it has none."""
+    lines = [f"| {first} | " + " | ".join(f"{heading} ({unit})" for _, _, _, _, heading, unit, _, _
+                                         in FIGURES) + " |",
+             "|---|" + "---|" * len(FIGURES)]
+    for label, corner, seed in rows:
+        cells = []
+        for _, bench, name, index, _, _, digits, _ in FIGURES:
+            figures, error = results[(bench, corner, seed)]
+            value = pick(figures, name, index) if figures else None
+            if error:
+                cells.append("crashed" if error.startswith("crashed") else "no figure")
             else:
-                store[seed] = figures[name]
-
-    cells = {"samples": f"{len(baselines)} and {len(residuals)} of {len(SEEDS)}"}
-    try:
-        stats = spread(baselines.values())
-        if stats["sigma"] == 0:
-            raise MeasureError("every sample gives the same baseline, so no mismatch was applied")
-        cells.update({key: f"{value:.2f}" for key, value in stats.items()})
-    except MeasureError as error:
-        failures.append(f"{corner}: no baseline spread ({error})")
-    try:
-        seed, value = worst_sample(residuals)
-        cells["worst"] = f"{value:.3f} (seed {seed})"
-        over = [seed for seed, value in residuals.items() if value > residual_max]
-        cells["over"] = str(len(over))
-        failures += [f"{corner} seed {seed}: residual {residuals[seed]:.3f} % against at most"
-                     f" {residual_max:g} %" for seed in over]
-    except MeasureError as error:
-        failures.append(f"{corner}: no residual ({error})")
-    return cells, failures
+                cells.append("not printed" if value is None else f"{value:.{digits}f}")
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return lines
 
 
-def fmt(figures, error, name, digits):
-    return f"{figures[name]:.{digits}f}" if figures else f"no figure ({error})"
-
-
-def write_doc(results, residual_max):
+def write_doc(results, bounds):
     lines = [
-        "# Mismatch of the baseline and the settling residual",
+        "# Mismatch of the baseline, the settling residual and the gain",
         "",
         "This file is written by `python3 -m opal_strip.mismatch` (`make mismatch`) and is not"
         " edited by hand. It was generated on commit " + commit() + ".",
         "",
-        "The pole-zero cancellation and the level chain from the preamplifier to the comparator"
-        " input rest on matching, so the settling bench and the channel bench are run over"
-        f" {len(SEEDS)} fixed-seed mismatch samples at {', '.join(CORNERS[:-1])} and {CORNERS[-1]},"
-        " on the schematic.",
+        "The pole-zero cancellation, the level chain from the preamplifier to the comparator input"
+        " and the gain rest on matching, so the settling, channel and pulse benches are run over"
+        f" {len(SEEDS)} fixed-seed mismatch samples at {', '.join(CORNERS[:-1])} and {CORNERS[-1]}."
+        " The preamplifier core is its merged extracted netlist and the other blocks are"
+        " schematics.",
         "",
         "Mismatch is switched on outside signoff by loading each kit library's mismatch section"
         " (`mos_ss_mismatch` in place of `mos_ss`, and the same for `res_` and `cap_`) and by"
         " `.option seed=N`, which draws every device's own `agauss` offsets. These are the same"
         " libraries and seeds that signoff uses for its own samples. `signoff sim` serves only"
         " for the settling bench, because it samples only the rows that ask for samples and no"
-        " row samples the channel bench, so both benches run here through the kit.",
+        " row samples the channel or the pulse bench, so every bench runs here through the kit.",
         "",
         "The baseline is the comparator input's level before the first hit (`baseline_mv` of the"
         " channel bench). The residual is the distance from baseline 175 ns after a 16 fC hit as"
-        f" a share of its peak (`residual_pct` of the settling bench, at most {residual_max:g} %"
-        " by the specification).",
+        " a share of its peak (`residual_pct` of the settling bench). The gains at the comparator"
+        " input are the channel bench's three hits (`out_gain_mv_fc`), and the gain at the shaper"
+        " output and the peaking time are the pulse bench's (`gain_mv_fc`, `peaking_ns`). Each"
+        " figure is held to the specification's row named beside its limit, and every sample"
+        " outside it is listed under Failures.",
         "",
         "## Summary",
         "",
-        "| Corner | Samples (baseline, residual) | Baseline mean (mV) | Sigma (mV) | Least (mV)"
-        " | Greatest (mV) | Worst residual (%) | Samples over the limit |",
-        "|---|---|---|---|---|---|---|---|",
+        "| Corner | Figure | Samples | Mean | Sigma | Least | Greatest | Limit"
+        " | Samples outside the limit |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     failures = []
     for corner in CORNERS:
-        cells, corner_failures = corner_rows(corner, results, residual_max)
+        rows, corner_failures = corner_rows(corner, results, bounds)
+        lines += rows
         failures += corner_failures
-        keys = ["samples", "mean", "sigma", "min", "max", "worst", "over"]
-        lines.append(f"| {corner} | " + " | ".join(cells.get(key, "none") for key in keys) + " |")
 
-    lines += ["", "## Without mismatch", "",
-              "| Corner | Baseline (mV) | Residual (%) |", "|---|---|---|"]
+    lines += ["", "## Without mismatch", ""]
+    lines += sample_table(results, [(corner, corner, None) for corner in CORNERS], "Corner")
     for corner in CORNERS:
-        channel = results[("channel", corner, None)]
-        settling = results[("settling", corner, None)]
-        lines.append(f"| {corner} | {fmt(*channel, 'baseline_mv', 2)}"
-                     f" | {fmt(*settling, 'residual_pct', 3)} |")
-        for (figures, error), bench in [(channel, "channel"), (settling, "settling")]:
-            if error:
-                failures.append(f"{corner} without mismatch, {bench} bench: {error}")
+        failures += collect(results, corner, [None])[1]
 
-    lines += ["", "## Samples", "",
-              "| Seed | " + " | ".join(f"{corner} baseline (mV) | {corner} residual (%)"
-                                      for corner in CORNERS) + " |",
-              "|---|" + "---|---|" * len(CORNERS)]
-    for seed in SEEDS:
-        cells = []
-        for corner in CORNERS:
-            cells.append(fmt(*results[("channel", corner, seed)], "baseline_mv", 2))
-            cells.append(fmt(*results[("settling", corner, seed)], "residual_pct", 3))
-        lines.append(f"| {seed} | " + " | ".join(cells) + " |")
+    for corner in CORNERS:
+        lines += ["", f"## Samples at {corner}", ""]
+        lines += sample_table(results, [(seed, corner, seed) for seed in SEEDS], "Seed")
 
     return publish(DOC, lines, failures)
 
 
 def main(argv):
     folder = Path(argv[0]) if argv else kit.ROOT / "build" / "mismatch"
-    residual_max = limit()
+    bounds = limits()
     tasks = []
     for corner in CORNERS:
         for seed in [None] + SEEDS:
-            for bench in ["settling", "channel"]:
+            for bench in BENCHES:
                 name = "nominal" if seed is None else f"seed_{seed}"
                 tasks.append((bench, corner, seed, folder / corner / name / bench))
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         outcomes = list(pool.map(simulate, tasks))
     results = {(bench, corner, seed): outcome
                for (bench, corner, seed, _), outcome in zip(tasks, outcomes)}
-    return 1 if write_doc(results, residual_max) else 0
+    return 1 if write_doc(results, bounds) else 0
 
 
 if __name__ == "__main__":

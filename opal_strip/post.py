@@ -133,15 +133,15 @@ def noise_block(path):
     return "testbench"
 
 
-def noise_shares(frequency, spectrum, densities, per_electron):
+def noise_shares(frequency, spectrum, densities, per_electron, band=NOISE_BAND):
     """Share of the output noise power and ENC of each device and each block, largest first."""
     powers = {}
     for stem, density in densities.items():
         path = device_path(stem)
         if path in powers:
             raise MeasureError(f"noise listing names {path} twice")
-        powers[path] = measure.band_power(frequency, density, *NOISE_BAND)
-    total = measure.band_power(frequency, spectrum, *NOISE_BAND)
+        powers[path] = measure.band_power(frequency, density, *band)
+    total = measure.band_power(frequency, spectrum, *band)
     shares = measure.power_shares(powers, total, NOISE_SUM_TOLERANCE)
 
     blocks = {block: 0.0 for block, _ in NOISE_BLOCKS + [("testbench", "")]}

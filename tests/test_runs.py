@@ -1,4 +1,5 @@
 import math
+import subprocess
 
 import numpy as np
 import pytest
@@ -107,40 +108,123 @@ def test_spread_refuses_bad_samples(values):
         mismatch.spread(values)
 
 
-def test_worst_sample_ignores_order():
+def test_extremes_ignore_order():
     samples = {1: 0.8, 2: 1.9, 3: 0.2}
-    assert mismatch.worst_sample(samples) == (2, 1.9)
-    assert mismatch.worst_sample(dict(reversed(list(samples.items())))) == (2, 1.9)
-    assert mismatch.worst_sample({4: 1.0, 3: 1.0}) == (3, 1.0)
+    assert mismatch.extremes(samples) == ((3, 0.2), (2, 1.9))
+    assert mismatch.extremes(dict(reversed(list(samples.items())))) == ((3, 0.2), (2, 1.9))
+    assert mismatch.extremes({4: 1.0, 3: 1.0}) == ((3, 1.0), (3, 1.0))
     with pytest.raises(MeasureError):
-        mismatch.worst_sample({})
+        mismatch.extremes({})
     with pytest.raises(MeasureError):
-        mismatch.worst_sample({1: math.nan})
+        mismatch.extremes({1: math.nan})
 
 
-def mismatch_results(baseline, residual):
+BOUNDS = {"settling_mismatch": (None, 1.5), "function": (16, 24), "gain": (16, 24),
+          "peaking": (18.75, 31.25)}
+
+
+def mismatch_results(baseline, residual, gain=lambda seed: 20.0, corner="tt"):
     results = {}
-    for seed in mismatch.SEEDS:
-        results[("channel", "tt", seed)] = ({"baseline_mv": baseline(seed)}, None)
-        results[("settling", "tt", seed)] = ({"residual_pct": residual(seed)}, None)
+    for seed in [None] + mismatch.SEEDS:
+        results[("channel", corner, seed)] = ([("out_gain_mv_fc", gain(seed) - 0.1),
+                                               ("out_gain_mv_fc", gain(seed)),
+                                               ("out_gain_mv_fc", gain(seed) + 0.1),
+                                               ("baseline_mv", baseline(seed))], None)
+        results[("settling", corner, seed)] = ([("residual_pct", residual(seed))], None)
+        results[("pulse", corner, seed)] = ([("gain_mv_fc", gain(seed) + 1),
+                                             ("peaking_ns", 24.0)], None)
     return results
 
 
+def row(lines, figure):
+    found, = [line for line in lines if f"| {figure} (" in line]
+    return [cell.strip() for cell in found.strip("|").split("|")]
+
+
 def test_mismatch_corner_statistics_and_misses():
-    results = mismatch_results(lambda seed: 240.0 + seed, lambda seed: 0.1 * seed)
-    cells, failures = mismatch.corner_rows("tt", results, 1.5)
+    results = mismatch_results(lambda seed: 240.0 + (seed or 0), lambda seed: 0.1 * (seed or 0))
+    lines, failures = mismatch.corner_rows("tt", results, BOUNDS)
     seeds = np.array(mismatch.SEEDS, dtype=float)
-    assert float(cells["mean"]) == pytest.approx(240 + seeds.mean(), abs=0.005)
-    assert float(cells["sigma"]) == pytest.approx(seeds.std(ddof=1), abs=0.005)
-    assert cells["worst"] == "1.600 (seed 16)"
-    assert cells["over"] == "1"
-    assert failures == ["tt seed 16: residual 1.600 % against at most 1.5 %"]
+    baseline = row(lines, "Baseline at the comparator input")
+    assert baseline[2] == "16 of 16"
+    assert float(baseline[3]) == pytest.approx(240 + seeds.mean(), abs=0.005)
+    assert float(baseline[4]) == pytest.approx(seeds.std(ddof=1), abs=0.005)
+    assert baseline[5:9] == ["241.00 (seed 1)", "256.00 (seed 16)", "none", ""]
+    residual = row(lines, "Residual 175 ns after 16 fC")
+    assert residual[5:9] == ["0.100 (seed 1)", "1.600 (seed 16)", "at most 1.5 (settling_mismatch)", "1"]
+    assert failures == ["tt seed 16: residual 175 ns after 16 fC 1.600 % against at most 1.5"
+                        " (row settling_mismatch)"]
+
+
+def test_mismatch_gains_are_picked_by_hit_and_judged_both_ways():
+    gains = {3: 15.95, 9: 24.2}
+    results = mismatch_results(lambda seed: 240.0 + (seed or 0), lambda seed: 0.5,
+                               lambda seed: gains.get(seed, 20.0))
+    lines, failures = mismatch.corner_rows("tt", results, BOUNDS)
+    assert row(lines, "Gain at the comparator input, 1 fC")[5:9] == [
+        "15.850 (seed 3)", "24.100 (seed 9)", "16 to 24 (function)", "2"]
+    assert row(lines, "Gain at the comparator input, 4 fC")[5:7] == ["15.950 (seed 3)",
+                                                                     "24.200 (seed 9)"]
+    assert row(lines, "Gain at the comparator input, 16 fC")[5:9] == [
+        "16.050 (seed 3)", "24.300 (seed 9)", "16 to 24 (function)", "1"]
+    assert row(lines, "Gain at the shaper output, 4 fC")[5:9] == [
+        "16.950 (seed 3)", "25.200 (seed 9)", "16 to 24 (gain)", "1"]
+    assert "tt seed 3: gain at the comparator input, 4 fC 15.950 mV/fC against 16 to 24" \
+           " (row function)" in failures
+    assert "tt seed 9: gain at the shaper output, 4 fC 25.200 mV/fC against 16 to 24 (row gain)" \
+           in failures
+    assert len(failures) == 6
 
 
 def test_mismatch_without_spread_or_with_crashes_fails():
     results = mismatch_results(lambda seed: 243.0, lambda seed: 0.5)
-    results[("settling", "tt", 3)] = (None, "ngspice failed")
-    cells, failures = mismatch.corner_rows("tt", results, 2)
-    assert cells["samples"] == "16 and 15 of 16"
-    assert "tt seed 3, settling bench: crashed or gave no figure (ngspice failed)" in failures
+    results[("settling", "tt", 3)] = (None, "crashed: ngspice failed in build/mismatch")
+    results[("channel", "tt", 5)] = ([("out_gain_mv_fc", 20.0), ("baseline_mv", 243.0)], None)
+    lines, failures = mismatch.corner_rows("tt", results, BOUNDS)
+    assert row(lines, "Residual 175 ns after 16 fC")[2] == "15 of 16"
+    assert row(lines, "Gain at the comparator input, 16 fC")[2] == "15 of 16"
+    assert "tt seed 3, settling bench: crashed: ngspice failed in build/mismatch" in failures
+    assert "tt seed 5, channel bench: out_gain_mv_fc number 3 not printed" in failures
     assert any("no mismatch was applied" in failure for failure in failures)
+
+
+def test_mismatch_sample_table_names_each_fault():
+    results = mismatch_results(lambda seed: 240.0, lambda seed: 0.5)
+    results[("pulse", "tt", 2)] = (None, "no figure: tran.txt: no such file")
+    results[("settling", "tt", 4)] = (None, "crashed: ngspice failed")
+    lines = mismatch.sample_table(results, [(seed, "tt", seed) for seed in [2, 4]], "Seed")
+    assert lines[0].startswith("| Seed | Baseline at the comparator input (mV) |")
+    assert lines[2] == "| 2 | 240.00 | 0.500 | 19.900 | 20.000 | 20.100 | no figure | no figure |"
+    assert lines[3] == "| 4 | 240.00 | crashed | 19.900 | 20.000 | 20.100 | 21.000 | 24.00 |"
+
+
+def test_mismatch_limits_come_from_the_locked_rows():
+    bounds = mismatch.limits()
+    assert bounds["settling_mismatch"] == (None, 2)
+    assert bounds["function"] == (16, 24) and bounds["gain"] == (16, 24)
+
+
+def test_channel_bench_hits_are_in_the_order_the_headings_name():
+    text = (kit.ROOT / "benches" / "channel.sp").read_text()
+    charges = [float(line.replace('"', " ").split()[3]) for line in text.splitlines()
+               if line.startswith('echo "hit')]
+    assert charges == pytest.approx([1e-15, 4e-15, 16e-15])
+    headings = [figure[4] for figure in mismatch.FIGURES if figure[2] == "out_gain_mv_fc"]
+    assert [heading.rsplit(" ", 2)[-2] for heading in headings] == ["1", "4", "16"]
+    pulse = (kit.ROOT / "benches" / "pulse.sp").read_text()
+    assert 'echo "hit 5.0005e-6 4e-15" > hits.txt' in pulse.splitlines()
+    assert [figure[4] for figure in mismatch.FIGURES if figure[1] == "pulse"][0].endswith("4 fC")
+
+
+def test_failure_reason_takes_ngspice_error_and_a_relative_folder(tmp_path):
+    folder = kit.ROOT / "build" / "linearity_long" / "tt"
+    error = kit.KitError(f"ngspice failed in {folder}:\nNote: Transient op started\n")
+    assert crossings.failure_reason(error, folder) == f"ngspice failed in {folder.relative_to(kit.ROOT)}:"
+    (tmp_path / "run.log").write_text("Note: Transient op started\n"
+                                      "Error: Transient op failed, timestep too small\n"
+                                      "Error: no such vector out\n")
+    error = kit.KitError(f"ngspice failed in {tmp_path}:\nNote: Transient op started\n")
+    assert crossings.failure_reason(error, tmp_path) == (
+        f"ngspice failed in {tmp_path}: Error: Transient op failed, timestep too small")
+    timeout = subprocess.TimeoutExpired(["ngspice"], 600)
+    assert crossings.failure_reason(timeout, tmp_path / "none") == "ngspice ran past its 600 s time-out"

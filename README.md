@@ -80,7 +80,9 @@ Other targets:
 | `make extract` | extracts the core with Magic through signoff and merges its parallel fingers |
 | `make signoff` | runs the whole sign-off of the channel |
 | `make crossings` | runs start-up, stability, supply, pulse and levels at the crossings of process, passives, supply and temperature and writes doc/crossings.md |
-| `make mismatch` | runs the settling and channel benches over 16 fixed seeds at tt, ss_hot and ff_cold and writes doc/mismatch.md |
+| `make mismatch` | runs the settling, channel and pulse benches on the extracted core over 16 fixed seeds at tt, ss_hot and ff_cold and writes doc/mismatch.md |
+| `make linearity-long` | runs 1 to 16 fC in 1 fC steps on the extracted core at every corner and writes doc/linearity.md and doc/linearity.png |
+| `make spectra` | runs the noise from 1 Hz to 10 GHz on the extracted core at every corner and writes doc/spectra.md and doc/noise_spectrum.png |
 
 CI runs `bash .ci/run`, which installs the packages, builds the tables, runs the tests, draws,
 checks and extracts the core, and runs `signoff run` on signoff/opal_strip.toml and
