@@ -242,6 +242,8 @@ def write_doc(results, bounds):
     lines += per_step(results, "deviation_pct", 4)
     lines += ["", "## Residual from 175 ns to 1 µs after every hit (% of its peak)", ""]
     lines += per_step(results, "residual_pct", 3)
+    lines += ["", "## Tail before the next hit (% of the hit's peak)", ""]
+    lines += per_step(results, "tail_pct", 4)
     return publish(DOC, lines, failures)
 
 
