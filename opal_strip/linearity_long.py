@@ -165,6 +165,12 @@ def summary(results, bounds):
     return lines, failures
 
 
+def fixed(value, digits):
+    """value to digits decimals, with no minus sign on a value that rounds to zero."""
+    text = f"{value:.{digits}f}"
+    return text.lstrip("-") if float(text) == 0 else text
+
+
 def per_step(results, key, digits):
     """A table of one figure of every hit, one row a charge and one column a corner."""
     charges = sorted({round(hit["charge"] / FEMTO) for figures, _ in results.values() if figures
@@ -177,7 +183,7 @@ def per_step(results, key, digits):
             figures, _ = results[corner]
             found = [hit[key] for hit in figures["hits"]
                      if round(hit["charge"] / FEMTO) == charge] if figures else []
-            cells.append(f"{found[0]:.{digits}f}" if found else "none")
+            cells.append(fixed(found[0], digits) if found else "none")
         lines.append(f"| {charge} | " + " | ".join(cells) + " |")
     return lines
 

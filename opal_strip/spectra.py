@@ -244,9 +244,8 @@ def write_doc(results, limit):
         "The input-referred density is a current at the strip. ngspice refers the output density"
         " to the drive source through the channel's own transfer function, and a drive voltage"
         " times the 100 fF injection capacitor is the charge that a hit brings, so the current"
-        " density is that referred density times 2πf·100 fF. It is meaningful in the shaping band"
-        " only, because below and above it the channel's gain falls and the referred density"
-        " grows with it.",
+        " density is that referred density times 2πf·100 fF. Above the shaping band the channel's"
+        " gain falls and the referred density grows with it, so it means little there.",
         "",
         "The split by block takes every device's total from the per-device listing (not its parts),"
         " integrates its square over the whole band and sums the devices by instance path. The"

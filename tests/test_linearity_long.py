@@ -198,3 +198,9 @@ def test_hit_figures_use_the_same_baseline_as_the_benches(tmp_path):
     assert first["amplitude"] == pytest.approx(0.08, rel=1e-5)
     assert second["amplitude"] == pytest.approx(0.16, rel=1e-5)
     assert first["tail_pct"] == pytest.approx(100 * 0.05 / 0.08, rel=1e-6)
+
+
+def test_fixed_drops_the_sign_of_a_rounded_zero():
+    assert linearity_long.fixed(-0.00004, 4) == "0.0000"
+    assert linearity_long.fixed(-0.00006, 4) == "-0.0001"
+    assert linearity_long.fixed(0.12345, 3) == "0.123"

@@ -23,3 +23,21 @@ comparator-input baseline had a sigma of about 51 mV at every corner (137 to 343
 With the boosted preamplifier cascodes and the shaper's final values, no sample misses: the worst
 residual is 0.88 % (ss_hot, seed 1), and the baseline's sigma is 8 to 9 mV at each of tt, ss_hot
 and ff_cold. The figures are in Mismatch of the baseline and the settling residual, under Samples.
+
+## On the extracted core
+
+The mismatch run now takes the preamplifier core from its merged extraction and adds the pulse
+bench, so the record also holds the gain at the comparator input (every hit of the channel bench)
+and at the shaper output, and the peaking time. Seed 8 at ff_cold, which found no operating point
+on the schematic, runs to the end on the extracted core, and no sample of the 144 runs fails or
+misses a row. The figures are in Mismatch of the baseline, the settling residual and the gain.
+
+The gain leaves little room for mismatch at the two ends of the window. At ss_hot the comparator
+input's gain at 1 fC has a mean of 16.34 mV/fC and a sigma of 0.13 mV/fC over the 16 samples, so
+the 16 mV/fC floor lies 2.6 sigma below it (least sample 16.08, seed 8, at 16 fC). At ff_cold the
+shaper's gain has a mean of 23.64 mV/fC and a sigma of 0.20 mV/fC, so the 24 mV/fC ceiling lies
+1.8 sigma above it (greatest sample 23.94, seed 4). Moving the gain down would share the two
+distances, about 2.2 sigma each, because the corner spread from the lowest comparator gain to the
+highest shaper gain (16.35 to 23.59 mV/fC without mismatch, a ratio of 1.44) nearly fills the
+window's ratio of 1.5. A 3 sigma margin at both ends needs a smaller spread over the corners, such
+as a follower gain that does not fall at ss_hot or a charge gain that varies less with process.
