@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/opal_strip.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup tables test main signoff crossings mismatch model-record currents clean
+.PHONY: setup tables test main signoff crossings mismatch linearity-long spectra model-record currents clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -27,14 +27,21 @@ clean:
 crossings: setup
 	$(PYTHON) -m opal_strip.crossings
 
-mismatch: setup
+# long records on the extracted core
+mismatch: setup extract
 	$(PYTHON) -m opal_strip.mismatch
 
-# the noise model's fits, predictions and width optimum beside transistor points, on the extracted core
+linearity-long: setup extract
+	$(PYTHON) -m opal_strip.linearity_long
+
+spectra: setup extract
+	$(PYTHON) -m opal_strip.spectra
+
+# the noise model's fits, predictions and width optimum beside transistor points
 model-record: tables extract
 	$(PYTHON) -m opal_strip.model_record
 
-# branch currents at the operating point at every corner, on the extracted core
+# branch currents at the operating point at every corner
 currents: setup extract
 	$(PYTHON) -m opal_strip.currents
 
