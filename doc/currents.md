@@ -1,6 +1,6 @@
 # Operating currents
 
-This file is written by `python3 -m opal_strip.currents` (`make currents`) and is not edited by hand. It was generated on commit d8c532d with uncommitted changes.
+This file is written by `python3 -m opal_strip.currents` (`make currents`) and is not edited by hand. It was generated on commit 769c2b7.
 
 Each figure is a device's drain current at the channel's operating point, idle, on the extracted preamplifier core and the other blocks' schematics, read by its instance name in ngspice. The supply row is the whole channel's current from VDD.
 

@@ -1,6 +1,6 @@
 # Noise and error model
 
-This file is written by `python3 -m opal_strip.model_record` (`make model-record`) and is not edited by hand. It was written on commit d8c532d with uncommitted changes from runs made on commit bab2e7b. Every run is on the extracted preamplifier core, outside signoff.
+This file is written by `python3 -m opal_strip.model_record` (`make model-record`) and is not edited by hand. It was written on commit 769c2b7 from runs made on commit bab2e7b. Every run is on the extracted preamplifier core, outside signoff.
 
 The model follows "The state-of-the-art of low noise design in particle physics", section 2. ENC² = (A1/τ)·Ctot²·ew² + 2π·A2·Af·Ctot² + A3·τ·in², with τ the peaking time and Ctot the detector's capacitance plus the input's (Cin). The densities are the reference's two-sided ones. The table prints them one-sided, as ngspice does (ew and in per root hertz, and the 1/f density's value at 1 Hz).
 
