@@ -25,6 +25,11 @@ coefficient keeps room above the 16 fC peak and under the input-branch source. T
 input-branch source has its gates filtered to VDD by MIM capacitors. The supply-step row is not
 met yet, and signoff/pending gives the reason.
 
+A noise and error model (opal_strip/model.py) fits the series white, 1/f and parallel densities
+to the channel's noise at every corner and evaluates the ENC with the shape coefficients of the
+channel's own weighting function. signoff runs it as a bench and holds it within 10 % of the
+transistors' ENC. doc/datasheet.md is the reference manual.
+
 ## Results
 
 The preamplifier core is drawn and extracted, and every channel figure below is taken with its

@@ -37,11 +37,32 @@ filters, start-up, shaper, follower and bias generator are simulated from their 
 | follower | cells/follower.sp | NMOS source follower, 30 uA |
 | bias | cells/bias.sp | constant-gm generator on rppd with start-up, four 10 uA cascoded sinks |
 
-The input branch carries about 2 mA at tt and the folded cascode 0.5 mA. The output sink's cascode
-and the folded cascode are gain-boosted, so the preamplifier's A0·Cf/Ctot is 61 to 124 over the
-corners. Its open-loop gain has its dominant pole near 300 kHz, so in the shaper's band (3 to
+The output sink's cascode and the folded cascode are gain-boosted, so the preamplifier's
+A0·Cf/Ctot is 61 to 124 over the corners. Its open-loop gain has its dominant pole near 300 kHz, so in the shaper's band (3 to
 10 MHz) the loop gain is 2 to 7, and the preamplifier's rise is part of the peaking time. The
 whole channel draws 3.85 mW at tt.
+
+### Operating currents
+
+The main branch currents at the operating point, idle, from `make currents` (doc/currents.md,
+an operating point of the channel at each corner with the extracted core):
+
+| block | branch | device | tt (µA) | ss_cold (µA) | ff_hot (µA) |
+|---|---|---|---|---|---|
+| preamplifier core | input device | xm1 | 1964 | 1269 | 2919 |
+| preamplifier core | input-branch source | xm2 | 2476 | 1646 | 3636 |
+| preamplifier core | folded cascode and output sink | xm3, xm4 | 512 | 376 | 716 |
+| preamplifier periphery | fold booster, tail and follower | xb3t, xb3s | 45, 41 | 33, 30 | 62, 58 |
+| preamplifier periphery | sink booster | xb4 | 20 | 13 | 29 |
+| preamplifier periphery | input cascode gate reference | xm1cr | 100 | 66 | 146 |
+| bias | output branch | xmpo | 5.1 | 3.6 | 7.3 |
+| lowpass 1 and 2 | amplifier input and output stage, each | xm1, xm7 | 60 to 62 | 39 to 41 | 85 to 93 |
+| follower | source follower | xmf | 28 | 17 | 43 |
+| channel | supply | VDD | 3208 | 2134 | 4702 |
+
+The difference between xm2 and xm1 flows down the folded cascode. The currents follow the
+constant-gm reference, so they rise from the slow cold corner to the fast hot one by a factor of
+2.2.
 
 ## Performance
 
@@ -81,6 +102,25 @@ step per fC within the project's 7 to 10.5 mV/fC at every corner in the same run
 
 The plots are written by `python3 -m opal_strip.plots` from the same run's folders.
 
+## Linearity
+
+`make linearity-long` puts 1 to 16 fC in 1 fC steps into the strip, 2 µs apart, at every corner
+on the extracted core (doc/linearity.md, commit f4d0cb1). The INL is taken as the linearity row
+takes it, against the least-squares line through the 16 points.
+
+| corner | gain at 1 fC (mV/fC) | gain at 16 fC (mV/fC) | INL (%) | worst residual 175 ns to 1 µs after a hit (%) |
+|---|---|---|---|---|
+| tt | 21.66 | 21.65 | 0.11 | 0.11 |
+| ss_cold | 19.77 | 19.60 | 0.12 | 0.22 |
+| ss_hot | 19.28 | 19.22 | 0.12 | 0.53 |
+| ff_cold | 23.45 | 23.55 | 0.01 | 0.17 |
+| ff_hot | 21.80 | 22.12 | 0.71 | 0.15 |
+
+At ff_hot the gain rises by about 2.7 % from 1 to 10 fC and falls again by 16 fC; the cause has
+not been traced.
+
+![INL against charge at every corner](linearity.png)
+
 ## Noise by device
 
 The noise bench lists each device's share of the output noise power (noise_shares.txt in each
@@ -101,6 +141,59 @@ run folder). At tt and ss_hot in the same run:
 The input-branch source is the largest source, and the next change of the noise design is there
 (doc/notes/input-noise-share.md).
 
+`make spectra` runs the noise from 1 Hz to 10 GHz at every corner on the extracted core
+(doc/spectra.md, commit f4d0cb1). Over that band the ENC is 575 to 684 e, within 1 % of the 1 kHz
+to 1 GHz figure of the noise row. 95 % of the output noise power lies below 40 to 55 MHz and 5 %
+below 1.5 to 3.2 MHz, and under 1.5 % of it lies below 1 kHz.
+
+![Output noise density from 1 Hz to 10 GHz at every corner](noise_spectrum.png)
+
+## Noise model
+
+opal_strip/model.py describes the channel's noise as in "The state-of-the-art of low noise
+design in particle physics", section 2: ENC² = (A1/τ)·Ctot²·ew² + 2π·A2·Af·Ctot² + A3·τ·in²,
+with τ the peaking time and Ctot the detector's capacitance plus the input's (Cin). The series
+white (ew), 1/f (Af) and parallel (in) densities and Cin are fitted to the noise bench's
+input-referred spectra with the detector at 2, 10 and 20 pF, each frequency weighted by its share
+of the output noise. A1, A2 and A3 are computed from the channel's own 1 fC pulse, its weighting
+function. The same code gives 2.67, 1.15 and 0.77 for the symmetric piecewise-quadratic
+weighting function, 1.706, 1.086 and 1.280 for the analytic CR-RC², and the ENC of Table 2 of
+that paper within 4 % from the paper's own parameters (`make test`).
+
+signoff runs the model as its own bench at every corner (`python3 -m opal_strip.model_bench`):
+it simulates the three runs, fits the model and prints its ENC at 10 pF against the
+transistors' as enc_error_pct for the model_enc row, beside the fitted densities. The table
+below is from `make model-record` (doc/model.md, runs of commit bab2e7b on the extracted core,
+outside signoff), which makes the same fits. Densities are one-sided, as ngspice prints them.
+
+| corner | ew (nV/√Hz) | Af at 1 Hz (nV/√Hz) | in (fA/√Hz) | Cin (pF) | A1 | A2 | A3 | τ (ns) | optimum τ (ns) | model ENC (e) | transistor ENC (e) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.846 | 1609 | 253 | 4.72 | 2.087 | 1.074 | 0.951 | 23.5 | 73 | 608.3 | 612.0 |
+| ss_cold | 0.842 | 1618 | 219 | 4.51 | 2.109 | 1.079 | 0.958 | 27.7 | 83 | 564.9 | 571.0 |
+| ss_hot | 1.014 | 1701 | 251 | 4.78 | 2.052 | 1.074 | 0.981 | 27.7 | 86 | 663.6 | 670.6 |
+| ff_cold | 0.735 | 1488 | 258 | 4.77 | 2.083 | 1.070 | 0.945 | 19.5 | 63 | 576.9 | 579.3 |
+| ff_hot | 0.910 | 1645 | 295 | 4.97 | 2.106 | 1.063 | 0.920 | 21.7 | 70 | 681.3 | 679.6 |
+
+The channel's weighting function has a larger A1 and a smaller A3 than an ideal CR-RC² of the
+same peaking time, because its three shaping poles are unequal and the preamplifier's rise adds
+a fourth. At tt the series white noise carries about 70 % of ENC² at 10 pF, the 1/f noise (corner near
+3.6 MHz) 20 % and the parallel noise 8 %, so the noise alone would favour a peaking time near
+70 ns. The three-term form misses the input-referred density by about 25 % rms across the band,
+high and low in turn, so the ENC errors stay near 1 %.
+
+The record also sets the model's predictions beside transistor runs at 2, 5, 10 and 20 pF and
+with the shaper's resistors scaled by 0.7 and 1.5 at 10 pF. Gain and peaking time come from a
+CR-RC² behind the preamplifier's rise, which grows with Ctot, and the supply step from a
+voltage on Ctot. Over the 30 points the model's ENC is within 3 %, its peaking time within
+6 %, its supply charge within 12 % and its gain within 5 % except at the 0.7 time scale at
+ff_cold and ff_hot (5.2 and 5.3 % low, listed as failures in the record).
+
+![ENC against detector capacitance and peaking time, model and transistors](model_enc.png)
+
+At tt the model puts the input width's optimum at 2.3 times the drawn 1400 µm, the width sweep
+of the transistors at 1.4 times. Both curves are within 5 % of their minimum from 1 to 2.8
+times, and the sweep's ENC at the drawn width is 0.2 % over its minimum.
+
 ## Supply rejection
 
 A 20 mV step on VDD with 1 ns edges moves the shaper output by 22 to 59 mV against the 5 mV
@@ -117,9 +210,20 @@ doc/notes/preamp-supply-step.md.
 process, passives, supply and temperature on the schematic (doc/crossings.md, commit a783e34).
 Pulse, stability and the 1 us start-up pass everywhere. The supply row misses at every crossing,
 the 1 ms start-up takes 46 us at ss transistors on best-case passives at 85 C, and two window
-margins miss by 7 and 19 mV. `make mismatch` ran 16 seeds at tt, ss_hot and ff_cold
-(doc/mismatch.md): the comparator baseline's sigma is 9.3 to 9.9 mV and the worst residual
-0.74 %, with one ff_cold sample that found no operating point.
+margins miss by 7 and 19 mV.
+
+`make mismatch` ran the settling, channel and pulse benches over 16 fixed seeds at tt, ss_hot and
+ff_cold on the extracted core (doc/mismatch.md, commit 43d99bf). Every sample holds every row.
+
+| corner | baseline at the comparator input, mean and sigma (mV) | worst residual (%) | comparator gain at 1 fC, mean and sigma (mV/fC) | shaper gain at 4 fC, mean and sigma (mV/fC) |
+|---|---|---|---|---|
+| tt | 146.5, 9.4 | 0.56 | 18.68, 0.16 | 21.79, 0.18 |
+| ss_hot | 165.3, 9.9 | 1.06 | 16.34, 0.13 | 19.36, 0.15 |
+| ff_cold | 134.9, 9.0 | 0.37 | 20.54, 0.18 | 23.64, 0.20 |
+
+The gain has little room for mismatch at the two ends: the comparator gain at ss_hot is 2.6
+sigma over its 16 mV/fC floor and the shaper gain at ff_cold 1.8 sigma under its 24 mV/fC
+ceiling (doc/notes/mismatch-route.md).
 
 ## Layout
 
@@ -129,3 +233,17 @@ The core measures 136 x 270 um. The input device is a multi-finger array with du
 end of each row, Rf, the Rpz units and the Rf replica units are interleaved in one row with
 dummies, and the MIM units stand side by side. Substrate ties run under and over every NMOS row.
 The project's own checks (`make rules`) find no LU.b or wide-metal spacing violation.
+
+## Sources of the figures
+
+| figures | run | netlist |
+|---|---|---|
+| performance table, pulse and noise plots | CI run of commit a783e34, `signoff run signoff/opal_strip.toml` | extracted core, other blocks schematic |
+| noise model, predictions, width optimum | `make model-record`, runs of commit bab2e7b | model, fitted to the extracted core; transistor points on the extracted core |
+| operating currents | `make currents`, commit 769c2b7 | extracted core |
+| linearity, spectra | `make linearity-long`, `make spectra`, commit f4d0cb1 | extracted core |
+| mismatch | `make mismatch`, commit 43d99bf | extracted core |
+| crossings | `make crossings`, commit a783e34 | schematic |
+| layout checks | CI run of commit a783e34, `signoff run signoff/preamp.toml`, and `make rules` | drawn core |
+
+The cells of the channel did not change between these commits.
