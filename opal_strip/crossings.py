@@ -33,6 +33,28 @@ def rows():
     return found
 
 
+def spec_bounds(names):
+    """(least, greatest) of each of the specification's rows named, from its limits file."""
+    table = tomllib.loads((kit.ROOT / "signoff" / "opal_strip.limits.toml").read_text())
+    found = {row["name"]: (row.get("min"), row.get("max")) for row in table["spec"]}
+    missing = set(names) - set(found)
+    if missing:
+        raise MeasureError(f"the limits file lacks the rows {', '.join(sorted(missing))}")
+    return {name: found[name] for name in names}
+
+
+def run_extracted(bench, corner, folder, read):
+    """One deck at one corner on the extracted core, and read(folder) of it, as (figures, error)."""
+    try:
+        kit.run(kit.bench_deck(bench, kit.header(corner), kit.leaf_cells(extracted=True)), folder)
+    except (kit.KitError, subprocess.TimeoutExpired) as error:
+        return None, "crashed: " + failure_reason(error, folder)
+    try:
+        return read(folder), None
+    except MeasureError as error:
+        return None, f"no figure: {error}"
+
+
 def judge(value, low, high):
     return (low is None or value >= low) and (high is None or value <= high)
 

@@ -73,6 +73,15 @@ def with_detector(deck, cdet):
     return deck.replace(FRAME_INCLUDE, frame.replace(DETECTOR + "\n", f"{DETECTOR} cdet={cdet:.6g}\n"))
 
 
+def signoff_inputs():
+    """A command bench's model lines, cells and run folder, as signoff hands them over."""
+    try:
+        return (Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                Path(os.environ["SIGNOFF_NETLIST"]).read_text(), Path(os.environ["SIGNOFF_DIR"]))
+    except KeyError as missing:
+        raise KitError(f"{missing} is not set, so this is not a signoff run") from None
+
+
 def kit_root():
     root = os.environ.get("PDK_ROOT")
     if not root:

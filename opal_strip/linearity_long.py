@@ -4,9 +4,7 @@ python3 -m opal_strip.linearity_long [FOLDER]   runs benches/linearity_long.sp o
 core at the five corners and writes doc/linearity.md and doc/linearity.png.
 """
 
-import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,7 +15,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from opal_strip import kit, measure, post
-from opal_strip.crossings import commit, failure_reason, publish
+from opal_strip.crossings import commit, publish, run_extracted, spec_bounds
 from opal_strip.measure import MeasureError
 
 BENCH = "linearity_long.sp"
@@ -111,23 +109,12 @@ def corner_figures(folder):
 
 def simulate(task):
     corner, folder = task
-    try:
-        kit.run(kit.bench_deck(BENCH, kit.header(corner), kit.leaf_cells(extracted=True)), folder)
-    except (kit.KitError, subprocess.TimeoutExpired) as error:
-        return None, "crashed: " + failure_reason(error, folder)
-    try:
-        return corner_figures(folder), None
-    except MeasureError as error:
-        return None, f"no figure: {error}"
+    return run_extracted(BENCH, corner, folder, corner_figures)
 
 
 def limits():
     """The specification's INL and settling limits, in percent."""
-    table = tomllib.loads((kit.ROOT / "signoff" / "opal_strip.limits.toml").read_text())
-    found = {row["name"]: row["max"] for row in table["spec"] if row["name"] in ("inl", "settling")}
-    if set(found) != {"inl", "settling"}:
-        raise MeasureError("the limits file lacks the inl or the settling row")
-    return found
+    return {name: high for name, (_, high) in spec_bounds(["inl", "settling"]).items()}
 
 
 def summary(results, bounds):

@@ -7,14 +7,13 @@ for samples, and no row samples the channel or the pulse bench.
 
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from opal_strip import kit, post
-from opal_strip.crossings import commit, failure_reason, publish
+from opal_strip.crossings import commit, failure_reason, publish, spec_bounds
 from opal_strip.measure import MeasureError
 
 CORNERS = ["tt", "ss_hot", "ff_cold"]
@@ -97,13 +96,7 @@ def pick(figures, name, index):
 
 def limits():
     """(least, greatest) of every row that FIGURES names, from the specification's limits."""
-    table = tomllib.loads((kit.ROOT / "signoff" / "opal_strip.limits.toml").read_text())
-    rows = {row["name"]: (row.get("min"), row.get("max")) for row in table["spec"]}
-    wanted = {figure[7] for figure in FIGURES if figure[7]}
-    missing = wanted - set(rows)
-    if missing:
-        raise MeasureError(f"the limits file lacks the rows {', '.join(sorted(missing))}")
-    return {name: rows[name] for name in wanted}
+    return spec_bounds({figure[7] for figure in FIGURES if figure[7]})
 
 
 def limit_text(bounds):

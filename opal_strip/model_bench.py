@@ -8,13 +8,11 @@ $SIGNOFF_NETLIST and works in $SIGNOFF_DIR.
 """
 
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
 
 from opal_strip import kit, measure, model, post
 from opal_strip.measure import MeasureError
@@ -138,11 +136,9 @@ def run_points(header, netlist, folder):
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"model: {missing} is not set", file=sys.stderr)
+        header, netlist, folder = kit.signoff_inputs()
+    except kit.KitError as error:
+        print(f"model: {error}", file=sys.stderr)
         return 2
     try:
         points = run_points(header, netlist, folder)

@@ -5,9 +5,7 @@ five corners and writes doc/spectra.md and doc/noise_spectrum.png.
 """
 
 import math
-import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,7 +16,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from opal_strip import kit, measure, post
-from opal_strip.crossings import commit, failure_reason, publish
+from opal_strip.crossings import commit, publish, run_extracted, spec_bounds
 from opal_strip.measure import MeasureError
 
 BENCH = "noise_long.sp"
@@ -110,22 +108,11 @@ def corner_spectrum(folder, band=BAND):
 
 def simulate(task):
     corner, folder = task
-    try:
-        kit.run(kit.bench_deck(BENCH, kit.header(corner), kit.leaf_cells(extracted=True)), folder)
-    except (kit.KitError, subprocess.TimeoutExpired) as error:
-        return None, "crashed: " + failure_reason(error, folder)
-    try:
-        return corner_spectrum(folder), None
-    except MeasureError as error:
-        return None, f"no figure: {error}"
+    return run_extracted(BENCH, corner, folder, corner_spectrum)
 
 
 def enc_limit():
-    table = tomllib.loads((kit.ROOT / "signoff" / "opal_strip.limits.toml").read_text())
-    found = [row["max"] for row in table["spec"] if row["name"] == "enc"]
-    if len(found) != 1:
-        raise MeasureError("the limits file holds no single enc row")
-    return found[0]
+    return spec_bounds(["enc"])["enc"][1]
 
 
 def engineering(value, digits=3):

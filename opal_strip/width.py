@@ -6,10 +6,8 @@ It is a signoff command bench: it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and
 $SIGNOFF_DIR. The current does not change with width, because the mirrors set it.
 """
 
-import os
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -34,11 +32,9 @@ def scaled(netlist, factor):
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"width: {missing} is not set", file=sys.stderr)
+        header, netlist, folder = kit.signoff_inputs()
+    except kit.KitError as error:
+        print(f"width: {error}", file=sys.stderr)
         return 2
     rows = []
     try:
