@@ -182,7 +182,7 @@ def fit(runs, cin=None, parallel=True):
     if cin is None and len({run.cdet for run in runs}) < 2:
         raise MeasureError("the input capacitance needs runs at two detector capacitances or more")
 
-    # starting point from the highest and lowest tenth of the band that carries the noise
+    # start: white from the top of the band that carries the noise, parallel from its floor
     cin_start = 3e-12 if cin is None else cin
     first = runs[0]
     ctot = first.cdet + cin_start

@@ -13,7 +13,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-
 from opal_strip import kit, measure, model, post
 from opal_strip.measure import MeasureError
 
