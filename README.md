@@ -36,7 +36,7 @@ The preamplifier core is drawn and extracted, and every channel figure below is 
 extracted netlist (Magic's extraction, its parallel fingers merged by layout/fingers.py), with
 the other blocks simulated from their schematics. The table is spec/table.md as
 `signoff run signoff/opal_strip.toml` wrote it in the CI run (`bash .ci/run`) of 2026-12-24 on a
-clean clone of commit a783e34, which ended in SIGNOFF OPEN. signoff words each status "on the
+clean clone of commit 306a811, which ended in SIGNOFF OPEN. signoff words each status "on the
 schematic" because the configuration is of kind models. In the same run signoff/preamp.toml,
 the drawn core alone, ended in SIGNOFF PASS with DRC clean, LVS matched and its layout fault
 caught. Only SIGNOFF PASS is signed off. Rows that are not met stand in signoff/pending with
@@ -57,7 +57,7 @@ their reasons.
 | whole channel on transistors at every corner | at least 16, at most 24 | 16.348 | mV/fC | ss_hot | 16.348 | 20.606 | met on the schematic |
 | phase margin of every feedback loop | at least 45 | 52.614 | deg | ss_hot | 52.614 | 107.58 | met on the schematic |
 | self-biased generator: time from the supply reaching 90% until the channel's current settles | at most 10 | 9.7018 | us | ss_hot | 0 | 9.7018 | met on the schematic |
-| model ENC against transistor ENC at each corner | at most 10 |  | % |  |  |  | not measured |
+| model ENC against transistor ENC at each corner | at most 10 | 1.0796 | % | ss_cold | 0.24787 | 1.0796 | met on the schematic |
 | ENC at the chosen input width over the minimum of a width sweep at fixed input-branch current | at most 3 | 0.188 | % | tt | 0.188 | 0.188 | met on the schematic |
 | every listed node's distance to the edge of its window, idle and at the 16 fC peak (the project's own row) | at least 0 | 1.7666 | mV | ff_hot | 1.7666 | 807.18 | met on the schematic |
 | the input device's share of the output noise power (the project's own row) | at least 50 | 24.887 | % | ss_hot | 24.887 | 27.199 | missed on the schematic |

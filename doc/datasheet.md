@@ -66,7 +66,7 @@ constant-gm reference, so they rise from the slow cold corner to the fast hot on
 
 ## Performance
 
-The figures are from spec/values.csv of the CI run on a clean clone of commit a783e34 on
+The figures are from spec/values.csv of the CI run on a clean clone of commit 306a811 on
 2026-12-24 (`bash .ci/run`, which ran `signoff run signoff/opal_strip.toml`), on the extracted
 core, at the five corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C),
 ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), with worst-case passives at the slow corners
@@ -89,12 +89,17 @@ preamp_core in every run. ENC is the .noise estimate: the output noise integrate
 | phase margin, every loop | at least 45 deg | 57.9 | 52.6 | ss_hot, preamplifier at 1 pF |
 | start-up after 90 % of the supply | at most 10 us | 8.5 | 9.7 | ss_hot, 1 us ramp |
 | ENC at the chosen input width over the sweep's minimum | at most 3 % | 0.19 | | |
+| model ENC against transistor ENC at 10 pF | at most 10 % | 0.60 | 1.08 | ss_cold |
 | A0·Cf/Ctot (the project's own row) | at least 50 | 94 | 61 | ff_hot |
 | window margins, idle and at 16 fC (the project's own row) | at least 0 mV | 30 | 1.8 | ff_hot, lowpass 1 low |
 | input device's share of output noise (the project's own row) | at least 50 % | 26.5 | 24.9 | ss_hot (missed) |
 
 The drawn core alone (signoff/preamp.toml, kind analog) passes DRC and LVS and holds its output
-step per fC within the project's 7 to 10.5 mV/fC at every corner in the same run.
+step per fC within the project's 7 to 10.5 mV/fC at every corner in the same run. The same run
+applied the two planted circuit faults to copies of the cells and caught both: the bias
+generator's start-up device left out fails the start-up row, and lowpass 1's r1 drawn a decade
+short fails the ENC row (1142 e at tt in a run by hand, where the model's fitted parallel noise
+rises from 253 to 842 fA/√Hz).
 
 ![4 fC pulse at the shaper output at every corner](pulse.png)
 
@@ -238,12 +243,12 @@ The project's own checks (`make rules`) find no LU.b or wide-metal spacing viola
 
 | figures | run | netlist |
 |---|---|---|
-| performance table, pulse and noise plots | CI run of commit a783e34, `signoff run signoff/opal_strip.toml` | extracted core, other blocks schematic |
+| performance table, pulse and noise plots | CI run of commit 306a811, `signoff run signoff/opal_strip.toml` | extracted core, other blocks schematic; the model row from the model bench |
 | noise model, predictions, width optimum | `make model-record`, runs of commit bab2e7b | model, fitted to the extracted core; transistor points on the extracted core |
 | operating currents | `make currents`, commit 769c2b7 | extracted core |
 | linearity, spectra | `make linearity-long`, `make spectra`, commit f4d0cb1 | extracted core |
 | mismatch | `make mismatch`, commit 43d99bf | extracted core |
 | crossings | `make crossings`, commit a783e34 | schematic |
-| layout checks | CI run of commit a783e34, `signoff run signoff/preamp.toml`, and `make rules` | drawn core |
+| layout checks | CI run of commit 306a811, `signoff run signoff/preamp.toml`, and `make rules` | drawn core |
 
 The cells of the channel did not change between these commits.
