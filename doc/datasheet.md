@@ -98,8 +98,8 @@ The drawn core alone (signoff/preamp.toml, kind analog) passes DRC and LVS and h
 step per fC within the project's 7 to 10.5 mV/fC at every corner in the same run. The same run
 applied the two planted circuit faults to copies of the cells and caught both: the bias
 generator's start-up device left out fails the start-up row, and lowpass 1's r1 drawn a decade
-short fails the ENC row (1142 e at tt in a run by hand, where the model's fitted parallel noise
-rises from 253 to 842 fA/√Hz).
+short fails the ENC row. The model bench, run with `signoff sim` at tt on a copy with that fault,
+gave 1142 e and a fitted parallel noise of 842 fA/√Hz against 253 fA/√Hz without it.
 
 ![4 fC pulse at the shaper output at every corner](pulse.png)
 
