@@ -13,7 +13,7 @@ filters, start-up, shaper, follower and bias generator are simulated from their 
 | port | direction | description |
 |---|---|---|
 | in | input | strip electrode; DC level is the input device's Vgs (0.23 to 0.36 V over the corners) |
-| out | output | follower output into the comparator input (100 fF); baseline 149 mV at tt, 136 mV at ff_cold and 168 mV at ss_hot (make mismatch, runs without mismatch) |
+| out | output | follower output into the comparator input (100 fF); baseline 149 mV at tt, 137 mV at ff_cold and 168 mV at ss_hot (`make mismatch`, its runs without mismatch on the extracted core) |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | substrate and signal ground |
 
@@ -38,9 +38,9 @@ filters, start-up, shaper, follower and bias generator are simulated from their 
 | bias | cells/bias.sp | constant-gm generator on rppd with start-up, four 10 uA cascoded sinks |
 
 The output sink's cascode and the folded cascode are gain-boosted, so the preamplifier's
-A0·Cf/Ctot is 61 to 124 over the corners. Its open-loop gain has its dominant pole near 300 kHz, so in the shaper's band (3 to
-10 MHz) the loop gain is 2 to 7, and the preamplifier's rise is part of the peaking time. The
-whole channel draws 3.85 mW at tt.
+A0·Cf/Ctot is 61 to 124 over the corners. Its open-loop gain has its dominant pole near 300 kHz,
+so in the shaper's band (3 to 10 MHz) the loop gain is 2 to 7, and the preamplifier's rise is
+part of the peaking time. The whole channel draws 3.85 mW at tt.
 
 ### Operating currents
 
@@ -180,10 +180,9 @@ outside signoff), which makes the same fits. Densities are one-sided, as ngspice
 | ff_hot | 0.910 | 1645 | 295 | 4.97 | 2.106 | 1.063 | 0.920 | 21.7 | 70 | 681.3 | 679.6 |
 
 The channel's weighting function has a larger A1 and a smaller A3 than an ideal CR-RC² of the
-same peaking time, because its three shaping poles are unequal and the preamplifier's rise adds
-a fourth. At tt the series white noise carries about 70 % of ENC² at 10 pF, the 1/f noise (corner near
-3.6 MHz) 20 % and the parallel noise 8 %, so the noise alone would favour a peaking time near
-70 ns. The three-term form misses the input-referred density by about 25 % rms across the band,
+same peaking time, so its pulse is narrower for its peaking time and its edges steeper. At tt
+the series white noise carries about 70 % of ENC² at 10 pF, the 1/f noise (corner near 3.6 MHz)
+20 % and the parallel noise 8 %, so the noise alone would favour a peaking time near 70 ns. The three-term form misses the input-referred density by about 25 % rms across the band,
 high and low in turn, so the ENC errors stay near 1 %.
 
 The record also sets the model's predictions beside transistor runs at 2, 5, 10 and 20 pF and
