@@ -13,6 +13,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from opal_strip import kit, measure, model, post
 from opal_strip.measure import MeasureError
 
@@ -41,6 +43,11 @@ class Point:
     branch: model.Run
     shape: model.Shape
     enc_e: float
+    # the pulse after the charge's arrival, per coulomb, with its gain and peaking time
+    pulse_time: np.ndarray
+    pulse: np.ndarray
+    gain_mv_fc: float
+    peaking_ns: float
 
 
 def read_point(folder, cdet, cinj):
@@ -55,8 +62,8 @@ def read_point(folder, cdet, cinj):
         raise MeasureError(f"{folder}: noise listing has no {INPUT_DEVICE}")
 
     vectors = post.tran(folder)
-    (arrival, charge, base, _, amplitude), = post.pulses(vectors["time"], vectors["shaper"],
-                                                          post.read_hits(folder))
+    (arrival, charge, base, peak_time, amplitude), = post.pulses(vectors["time"], vectors["shaper"],
+                                                                  post.read_hits(folder))
     per_electron = amplitude / (charge / model.ELECTRON)
     enc = measure.enc_electrons(frequency, onoise, per_electron, *post.NOISE_BAND)
     after = vectors["time"] >= arrival - LEAD
@@ -73,7 +80,9 @@ def read_point(folder, cdet, cinj):
     rest = [name for name in paths if name.startswith(PREAMPLIFIER) and name != INPUT_DEVICE]
     if not rest:
         raise MeasureError(f"{folder}: noise listing has no preamplifier device beside {INPUT_DEVICE}")
-    return Point(cdet, run, group([INPUT_DEVICE]), group(rest), pulse_shape, enc)
+    return Point(cdet, run, group([INPUT_DEVICE]), group(rest), pulse_shape, enc,
+                 vectors["time"][after] - arrival, (vectors["shaper"][after] - base) / charge,
+                 amplitude / charge * 1e-12, (peak_time - arrival) * 1e9)
 
 
 def error_pct(predicted, simulated):
@@ -123,14 +132,24 @@ def figures(points):
     return rows, densities, device
 
 
+def run_folder(folder, cdet):
+    return Path(folder) / f"cdet_{cdet * 1e12:g}p"
+
+
 def run_points(header, netlist, folder):
     cinj = injection_capacitance()
     points = []
     for cdet in CAPACITANCES:
-        run_folder = Path(folder) / f"cdet_{cdet * 1e12:g}p"
-        kit.run(kit.with_detector(kit.bench_deck("noise.sp", header, netlist), cdet), run_folder)
-        points.append(read_point(run_folder, cdet, cinj))
+        kit.run(kit.with_detector(kit.bench_deck("noise.sp", header, netlist), cdet),
+                run_folder(folder, cdet))
+        points.append(read_point(run_folder(folder, cdet), cdet, cinj))
     return points
+
+
+def read_points(folder):
+    """The points of the runs at every capacitance in folder."""
+    cinj = injection_capacitance()
+    return [read_point(run_folder(folder, cdet), cdet, cinj) for cdet in CAPACITANCES]
 
 
 def main():

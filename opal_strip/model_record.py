@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 from scipy import optimize, signal
 
-from opal_strip import kit, measure, model, model_bench, post, width
+from opal_strip import currents, kit, model, model_bench, width
 from opal_strip.crossings import commit, publish
 from opal_strip.measure import MeasureError
 from opal_strip.points import read_point, transistor_point
@@ -63,7 +63,7 @@ def charge_gain(ctot, ctot_design, loop):
 class CornerModel:
     """Densities, shape and pulse model of one corner, from the model bench's three runs."""
 
-    def __init__(self, points, folder):
+    def __init__(self, points):
         self.densities = model.fit([point.run for point in points])
         self.design, = [point for point in points if point.cdet == model_bench.DESIGN_CDET]
         self.device = model.fit([self.design.device], cin=self.densities.cin, parallel=False)
@@ -73,16 +73,10 @@ class CornerModel:
 
         # the three 1 fC pulses, on the uniform grid that the response is computed on
         time = np.linspace(0, PULSE_WINDOW, 601)
-        pulses = {}
-        for point in points:
-            run = folder / f"cdet_{point.cdet * 1e12:g}p"
-            vectors = post.tran(run)
-            (arrival, charge, base, peak_time, amplitude), = post.pulses(
-                vectors["time"], vectors["shaper"], post.read_hits(run))
-            value = (np.interp(time + arrival, vectors["time"], vectors["shaper"]) - base) / charge
-            pulses[point.cdet] = (value, amplitude / charge * 1e-12, (peak_time - arrival) * 1e9)
-        self.measured = pulses[model_bench.DESIGN_CDET][1:]
+        pulses = {point.cdet: np.interp(time, point.pulse_time, point.pulse) for point in points}
+        self.measured = (self.design.gain_mv_fc, self.design.peaking_ns)
         self.tau0, self.rise, self.scale, self.loop = self._fit_pulses(time, pulses)
+        self.design_peak = peak(self.tau0, self.rise)
 
     def ctot(self, cdet):
         return model.total_capacitance(self.densities, cdet)
@@ -99,8 +93,8 @@ class CornerModel:
             return np.concatenate([
                 (scale * charge_gain(self.ctot(cdet), design, loop)
                  * response(time, tau0, self.rise_at(cdet, rise)) - value) / np.max(value)
-                for cdet, (value, _, _) in pulses.items()])
-        value = pulses[model_bench.DESIGN_CDET][0]
+                for cdet, value in pulses.items()])
+        value = pulses[model_bench.DESIGN_CDET]
         start = np.log([6e-9, 3e-9, float(np.max(value)) / 0.25, 1e-9])
         solution = optimize.least_squares(residuals, start, method="lm", xtol=1e-12)
         if not solution.success:
@@ -112,7 +106,7 @@ class CornerModel:
         design = model_bench.DESIGN_CDET
         gain, peaking = self.measured
         tau, height = peak(scale * self.tau0, self.rise_at(cdet))
-        tau_design, height_design = peak(self.tau0, self.rise)
+        tau_design, height_design = self.design_peak
         charge = charge_gain(self.ctot(cdet), self.ctot(design), self.loop)
         figures = {"gain_mv_fc": gain * charge * height / height_design,
                    "peaking_ns": peaking * tau / tau_design}
@@ -144,33 +138,18 @@ def compare(corner, predicted, simulated):
 
 # width optimum at tt
 
-def input_operating_point(folder):
-    """Drain current of the input device at tt, from an operating point of the channel."""
-    probe = "@n.xchan.xpre.xcore.xm1.nsg13_lv_nmos[ids]"
-    deck = (f"input device operating point\n{kit.header('tt')}\n{kit.leaf_cells(extracted=True)}\n"
-            ".include $ROOT/benches/frame.sp\nvsupply vdd_source 0 {vdd}\nvdrive drive 0 0\n"
-            f".control\nsave {probe}\noptran 0 0 0 10n 20u 10u\nop\n"
-            f"echo \"ids $&{probe}\" > state.txt\n.endc\n.end\n")
-    kit.run(deck, folder)
-    return read_operating_point(folder)
-
-
-def read_operating_point(folder):
-    (name, (current,)), = post._records(Path(folder) / "state.txt", "NAME VALUE", 2)
-    if name != "ids":
-        raise MeasureError(f"{folder}/state.txt holds {name}, not ids")
-    return current
-
-
 def width_optimum(corner_model, folder, render=False):
     """The model's ENC against the input width, and the transistors' sweep, at tt and 10 pF."""
-    current = abs(read_operating_point(folder / "op") if render else input_operating_point(folder / "op"))
+    if not render:
+        kit.run(currents.deck("tt"), folder / "op")
+    current = currents.read(folder / "op")[model_bench.INPUT_DEVICE]
     if not GMID_TABLE.is_file():
         raise MeasureError(f"{GMID_TABLE}: no gm/ID table, run make tables first")
     table = np.genfromtxt(GMID_TABLE, delimiter=",", names=True)
     order = np.argsort(table["id_w"])
     id_w, gm_id, cgg_w = table["id_w"][order], table["gm_id"][order], table["cgg_w"][order]
-    found = width.INPUT.search(kit.leaf_cells(extracted=True))
+    netlist = kit.leaf_cells(extracted=True)
+    found = width.INPUT.search(netlist)
     if not found:
         raise MeasureError("no input device xm1 with w, l and ng in the netlist")
     width_um = float(found.group(2))
@@ -187,14 +166,7 @@ def width_optimum(corner_model, folder, render=False):
     encs = model.input_width_optimum(corner_model.densities, corner_model.device, corner_model.branch,
                                      model_bench.DESIGN_CDET, corner_model.design.shape,
                                      WIDTH_FACTORS, gm_of, cgg_of)
-    sweep = []
-    netlist = kit.leaf_cells(extracted=True)
-    for step, factor in enumerate(width.FACTORS):
-        cells, scaled_width = width.scaled(netlist, factor)
-        run = folder / f"width_{step}"
-        if not render:
-            kit.run(kit.bench_deck("noise.sp", kit.header("tt"), cells), run)
-        sweep.append((factor, scaled_width, dict(post.noise(run))["enc_e"]))
+    sweep = width.sweep(kit.header("tt"), netlist, folder, simulate=not render)
     return current, width_um, encs, sweep
 
 
@@ -204,12 +176,10 @@ def corner_task(task):
     corner, folder, render = task
     try:
         if render:
-            points = [model_bench.read_point(folder / f"cdet_{cdet * 1e12:g}p", cdet,
-                                             model_bench.injection_capacitance())
-                      for cdet in model_bench.CAPACITANCES]
+            points = model_bench.read_points(folder)
         else:
             points = model_bench.run_points(kit.header(corner), kit.leaf_cells(extracted=True), folder)
-        corner_model = CornerModel(points, folder)
+        corner_model = CornerModel(points)
     except (MeasureError, kit.KitError) as error:
         return corner, None, {}, [f"{corner}: model fit: {str(error).strip().splitlines()[0]}"]
     transistor, failures = {}, []

@@ -30,20 +30,29 @@ def scaled(netlist, factor):
     return netlist[:found.start()] + line + netlist[found.end():], width
 
 
+def sweep(header, netlist, folder, simulate=True):
+    """(factor, width in um, ENC) of the noise bench at each factor, each run in folder/width_N.
+
+    With simulate false, the runs already in folder are read again.
+    """
+    rows = []
+    for step, factor in enumerate(FACTORS):
+        cells, width = scaled(netlist, factor)
+        run_folder = folder / f"width_{step}"
+        if simulate:
+            kit.run(kit.bench_deck("noise.sp", header, cells), run_folder)
+        rows.append((factor, width, dict(post.noise(run_folder))["enc_e"]))
+    return rows
+
+
 def main():
     try:
         header, netlist, folder = kit.signoff_inputs()
     except kit.KitError as error:
         print(f"width: {error}", file=sys.stderr)
         return 2
-    rows = []
     try:
-        for step, factor in enumerate(FACTORS):
-            cells, width = scaled(netlist, factor)
-            run_folder = folder / f"width_{step}"
-            kit.run(kit.bench_deck("noise.sp", header, cells), run_folder)
-            enc = dict(post.noise(run_folder))["enc_e"]
-            rows.append((factor, width, enc))
+        rows = sweep(header, netlist, folder)
     except (MeasureError, kit.KitError) as error:
         print(f"width: {error}", file=sys.stderr)
         return 1
