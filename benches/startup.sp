@@ -6,13 +6,13 @@ vdrive drive 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) vsupply#branch v(xchan.xpre.st) v(xchan.xbias.st) v(xchan.xbias.vca2)
+save v(vdd) vsupply#branch v(out) v(xchan.xpre.st) v(xchan.xbias.st) v(xchan.xbias.vca2)
 tran 5n 10u 0 20n
 let supply = v(vdd)
 let supply_current = vsupply#branch
 let st_pre = v(xchan.xpre.st)
 let st_bias = v(xchan.xbias.st) - v(xchan.xbias.vca2)
-wrdata idle.txt supply supply_current st_pre st_bias
+wrdata idle.txt supply supply_current out st_pre st_bias
 
 alterparam vstart=0
 reset
@@ -21,7 +21,7 @@ let supply = v(vdd)
 let supply_current = vsupply#branch
 let st_pre = v(xchan.xpre.st)
 let st_bias = v(xchan.xbias.st) - v(xchan.xbias.vca2)
-wrdata ramp_fast.txt supply supply_current st_pre st_bias
+wrdata ramp_fast.txt supply supply_current out st_pre st_bias
 
 alterparam ramp=1m
 reset
@@ -30,6 +30,6 @@ let supply = v(vdd)
 let supply_current = vsupply#branch
 let st_pre = v(xchan.xpre.st)
 let st_bias = v(xchan.xbias.st) - v(xchan.xbias.vca2)
-wrdata ramp_slow.txt supply supply_current st_pre st_bias
+wrdata ramp_slow.txt supply supply_current out st_pre st_bias
 .endc
 .end

@@ -81,8 +81,8 @@ def test_main_exits_nonzero_without_figures(tmp_path, capsys):
 def write_ramp(folder, name, current, branch):
     time = np.linspace(0, 30e-6, 301)
     supply = np.clip(time / 1e-6, 0, 1) * 1.2
-    columns = {"supply": supply, "supply_current": current(time), "st_pre": branch(time),
-               "st_bias": np.zeros_like(time)}
+    columns = {"supply": supply, "supply_current": current(time), "out": np.full_like(time, 0.4),
+               "st_pre": branch(time), "st_bias": np.zeros_like(time)}
     names = ["time"] + list(columns)
     rows = np.column_stack([time] + [columns[key] for key in columns])
     lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
@@ -94,7 +94,7 @@ def test_startup_time_and_dead_channel(tmp_path):
     write_ramp(tmp_path, "idle.txt", lambda t: np.full_like(t, idle), np.zeros_like)
     write_ramp(tmp_path, "ramp_fast.txt", lambda t: idle * (1 - np.exp(-t / 2e-6)), np.zeros_like)
     write_ramp(tmp_path, "ramp_slow.txt", lambda t: np.full_like(t, idle * 1e-3), np.zeros_like)
-    fast, dead = [value for _, value in post.startup(tmp_path)]
+    fast, dead = [value for name, value in post.startup(tmp_path) if name == "start_us"]
     reached = 0.9e-6
     assert fast == pytest.approx((2e-6 * np.log(20) - reached) * 1e6, abs=0.15)
     assert dead == pytest.approx(30 - 0.9, abs=0.15)

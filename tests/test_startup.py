@@ -1,0 +1,105 @@
+import numpy as np
+import pytest
+
+from opal_strip import post
+from opal_strip.measure import MeasureError
+
+IDLE_CURRENT = -3e-3
+IDLE_OUT = 0.42
+REACHED = 0.9e-6
+LENGTH = 30e-6
+
+
+def write_run(folder, name, out, st_pre=np.zeros_like, st_bias=np.zeros_like):
+    time = np.linspace(0, LENGTH, 3001)
+    columns = {"supply": np.clip(time / 1e-6, 0, 1) * 1.2,
+               "supply_current": np.full_like(time, IDLE_CURRENT), "out": out(time),
+               "st_pre": st_pre(time), "st_bias": st_bias(time)}
+    rows = np.column_stack([time] + list(columns.values()))
+    lines = [" ".join(["time"] + list(columns))]
+    lines += [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    (folder / name).write_text("\n".join(lines) + "\n")
+
+
+def flat(level):
+    return lambda time: np.full_like(time, level)
+
+
+def decay(step, tau):
+    return lambda time: IDLE_OUT + step * np.exp(-time / tau)
+
+
+def ready(folder):
+    return [value for name, value in post.startup(folder) if name == "ready_us"]
+
+
+def test_ready_time_of_a_decaying_output(tmp_path):
+    write_run(tmp_path, "idle.txt", flat(IDLE_OUT))
+    write_run(tmp_path, "ramp_fast.txt", decay(50e-3, 1e-6))
+    write_run(tmp_path, "ramp_slow.txt", decay(-50e-3, 2e-6))
+    fast, slow = ready(tmp_path)
+    assert fast == pytest.approx((1e-6 * np.log(50) - REACHED) * 1e6, abs=0.05)
+    assert slow == pytest.approx((2e-6 * np.log(50) - REACHED) * 1e6, abs=0.05)
+
+
+def test_output_settled_before_ninety_percent_gives_zero(tmp_path):
+    write_run(tmp_path, "idle.txt", flat(IDLE_OUT))
+    for name in ["ramp_fast.txt", "ramp_slow.txt"]:
+        write_run(tmp_path, name, flat(IDLE_OUT + 0.5e-3))
+    assert ready(tmp_path) == [0, 0]
+
+
+def test_output_that_never_settles_prints_the_run_as_a_lower_bound(tmp_path):
+    write_run(tmp_path, "idle.txt", flat(IDLE_OUT))
+    write_run(tmp_path, "ramp_fast.txt", decay(50e-3, 1e-6))
+    write_run(tmp_path, "ramp_slow.txt", flat(IDLE_OUT - 4.3e-3))
+    fast, slow = ready(tmp_path)
+    assert fast < 10
+    assert slow == pytest.approx((LENGTH - REACHED) * 1e6)
+
+
+def test_start_up_branch_still_on_prints_a_lower_bound(tmp_path):
+    write_run(tmp_path, "idle.txt", flat(IDLE_OUT))
+    write_run(tmp_path, "ramp_fast.txt", decay(50e-3, 1e-6), st_pre=flat(0.5))
+    write_run(tmp_path, "ramp_slow.txt", decay(50e-3, 1e-6))
+    fast, slow = ready(tmp_path)
+    assert fast == pytest.approx((LENGTH - REACHED) * 1e6)
+    assert slow < 10
+
+
+def test_start_up_branch_turning_off_late_sets_the_ready_time(tmp_path):
+    def late(time):
+        return np.where(time < 6e-6, 0.5, 0.0)
+    write_run(tmp_path, "idle.txt", flat(IDLE_OUT))
+    write_run(tmp_path, "ramp_fast.txt", decay(50e-3, 1e-6), st_bias=late)
+    write_run(tmp_path, "ramp_slow.txt", decay(50e-3, 1e-6))
+    fast, slow = ready(tmp_path)
+    assert fast == pytest.approx((6e-6 - REACHED) * 1e6, abs=0.02)
+    assert slow == pytest.approx((1e-6 * np.log(50) - REACHED) * 1e6, abs=0.05)
+
+
+def test_missing_ramp_fails(tmp_path):
+    write_run(tmp_path, "idle.txt", flat(IDLE_OUT))
+    write_run(tmp_path, "ramp_fast.txt", decay(50e-3, 1e-6))
+    with pytest.raises(MeasureError, match="no such file"):
+        post.startup(tmp_path)
+
+
+def test_cut_ramp_fails(tmp_path):
+    write_run(tmp_path, "idle.txt", flat(IDLE_OUT))
+    write_run(tmp_path, "ramp_fast.txt", decay(50e-3, 1e-6))
+    write_run(tmp_path, "ramp_slow.txt", decay(50e-3, 1e-6))
+    text = (tmp_path / "ramp_slow.txt").read_text()
+    (tmp_path / "ramp_slow.txt").write_text(text[:len(text) // 2])
+    with pytest.raises(MeasureError):
+        post.startup(tmp_path)
+
+
+def test_run_without_the_comparator_input_fails(tmp_path):
+    write_run(tmp_path, "idle.txt", flat(IDLE_OUT))
+    for name in ["ramp_fast.txt", "ramp_slow.txt"]:
+        write_run(tmp_path, name, decay(50e-3, 1e-6))
+    text = (tmp_path / "idle.txt").read_text().replace(" out ", " output ", 1)
+    (tmp_path / "idle.txt").write_text(text)
+    with pytest.raises(MeasureError, match="no vector out"):
+        post.startup(tmp_path)
