@@ -5,7 +5,7 @@ vdrive drive 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xchan.shaper) v(xchan.xpre.st) v(xchan.xpre.fold) v(in)
+save v(xchan.shaper) v(xchan.xpre.st) v(xchan.xpre.fold) v(in) v(vdd)
 + @n.xchan.xpre.xcore.xm2c.nsg13_lv_pmos[ids] @n.xchan.xpre.xcore.xm4c.nsg13_lv_nmos[ids]
 optran 0 0 0 10n 20u 10u
 tran 0.5n 11u 0 2n
@@ -15,7 +15,8 @@ let fold = v(xchan.xpre.fold)
 let input = v(in)
 let branch = @n.xchan.xpre.xcore.xm2c.nsg13_lv_pmos[ids]
 let sink = @n.xchan.xpre.xcore.xm4c.nsg13_lv_nmos[ids]
-wrdata tran.txt shaper fold input branch sink st_pre
+let supply = v(vdd)
+wrdata tran.txt shaper fold input branch sink supply st_pre
 echo "hit 5e-6 0" > hits.txt
 echo "hit 8e-6 0" >> hits.txt
 .endc

@@ -31,6 +31,7 @@ SETTLE_START = 175e-9
 SETTLE_STOP = 1e-6
 STARTUP_TOLERANCE = 0.05
 STARTUP_SETTLED = 0.1
+READY_BAND_V = 1e-3
 # the preamplifier's open-loop gain is read in its flat band and the capacitive divider well above
 # the feedback zero of rf cf, so their product is A0 cf / ctot
 MIDBAND_GAIN_AT = 1e3
@@ -200,17 +201,59 @@ def settling(folder):
     return [("residual_pct", residual)]
 
 
+BRANCH_DELAYS = [("branch_20ns_ua", 20e-9), ("branch_400ns_ua", 400e-9)]
+EDGE_LEVEL_WINDOW = 20e-9
+# an edge is read 20 ns after it starts, and must move the supply by at least a quarter of 20 mV
+EDGE_SETTLE = 20e-9
+EDGE_LEAST = 5e-3
+
+
+def edge_direction(time, supply_voltage, edge):
+    """+1 for a rising supply edge at edge, -1 for a falling one."""
+    recent = time >= edge - EDGE_LEVEL_WINDOW
+    before = measure.baseline(time[recent], supply_voltage[recent], edge)
+    step = float(np.interp(edge + EDGE_SETTLE, time, supply_voltage)) - before
+    if abs(step) < EDGE_LEAST:
+        raise MeasureError(f"the supply moves {step * 1e3:.3g} mV at {edge:g} s, so no edge is there")
+    return 1.0 if step > 0 else -1.0
+
+
+def branch_changes(time, branch, supply_voltage, edges, delays):
+    """Change of the input-branch current at each delay after the edges, worst edge, in A.
+
+    Each change is taken against the level just before its edge and referred to a rising supply
+    and to the branch's own direction of flow, so a positive figure means more current when the
+    supply rises. Of the edges, the one with the larger magnitude is returned, sign kept.
+    """
+    changes = {delay: [] for delay in delays}
+    for edge in edges:
+        if edge + max(delays) > time[-1]:
+            raise MeasureError(f"the run ends at {time[-1]:g} s, before {edge + max(delays):g} s")
+        direction = edge_direction(time, supply_voltage, edge)
+        recent = time >= edge - EDGE_LEVEL_WINDOW
+        level = measure.baseline(time[recent], branch[recent], edge)
+        if level == 0:
+            raise MeasureError(f"the input branch carries no current before {edge:g} s")
+        for delay in delays:
+            moved = float(np.interp(edge + delay, time, branch)) - level
+            changes[delay].append(float(moved * np.sign(level) * direction))
+    return [max(changes[delay], key=abs) for delay in delays]
+
+
 def supply(folder):
     vectors = tran(folder)
     time = vectors["time"]
     steps = [arrival for arrival, _ in read_hits(folder)]
     traces = [("shaper", "shift_mv", 1e3), ("fold", "fold_mv", 1e3), ("input", "input_uv", 1e6),
               ("branch", "branch_ua", 1e6), ("sink", "sink_ua", 1e6)]
-    need(vectors, [key for key, _, _ in traces], "tran.txt")
+    need(vectors, [key for key, _, _ in traces] + ["supply"], "tran.txt")
     figures = []
     for key, name, scale in traces:
         base = measure.baseline(time, vectors[key], steps[0])
         figures.append((name, measure.shift_max(time, vectors[key], base, steps[0], time[-1]) * scale))
+    changes = branch_changes(time, vectors["branch"], vectors["supply"], steps,
+                             [delay for _, delay in BRANCH_DELAYS])
+    figures += [(name, change * 1e6) for (name, _), change in zip(BRANCH_DELAYS, changes)]
     return figures
 
 
@@ -254,19 +297,35 @@ def stability(folder):
     return figures
 
 
+def off_from(vectors, name):
+    """Earliest time from which every start-up branch (st_*) stays below its off level."""
+    check_started(vectors, name, after=vectors["time"][-1])
+    time = vectors["time"]
+    latest = float(time[0])
+    for key in vectors:
+        if key.startswith("st_"):
+            on = np.flatnonzero(vectors[key] > START_OFF_V[key])
+            if on.size:
+                latest = max(latest, float(time[on[-1] + 1]))
+    return latest
+
+
 def startup(folder):
     # a channel whose run from the operating point still has a start-up branch on has no operating
     # state to settle to, so each ramp gets its lower bound and the row fails rather than voids
     idle = measure.read_wrdata(Path(folder) / "idle.txt")
+    need(idle, ["supply_current", "out"], "idle.txt")
     try:
         check_started(idle, "idle.txt")
         target = idle_mean(idle, "supply_current")
+        level = idle_mean(idle, "out")
     except MeasureError as error:
         print(f"startup: {error}; no operating state to settle to", file=sys.stderr)
-        target = None
+        target = level = None
     figures = []
     for name in ["ramp_fast.txt", "ramp_slow.txt"]:
         ramp = measure.read_wrdata(Path(folder) / name)
+        need(ramp, ["supply", "supply_current", "out"], name)
         time, supply_voltage = ramp["time"], ramp["supply"]
         final = supply_voltage[-1]
         reached = time[np.argmax(supply_voltage >= 0.9 * final)]
@@ -282,6 +341,21 @@ def startup(folder):
             print(f"startup: {error}; printing the run after 90 % as a lower bound", file=sys.stderr)
             settled = time[-1]
         figures.append(("start_us", (settled - reached) * 1e6))
+
+        # the comparator input is ready once it stays within READY_BAND_V of its idle level and
+        # every start-up branch has turned off for good, with the same lower bound otherwise
+        try:
+            if level is None:
+                raise MeasureError("the run from the operating point never left start-up")
+            if abs(level) <= READY_BAND_V:
+                raise MeasureError(f"idle comparator input {level:g} V is no level to settle to")
+            ready = max(off_from(ramp, name),
+                        measure.settle_time(time, ramp["out"], level, READY_BAND_V / abs(level),
+                                            reached))
+        except MeasureError as error:
+            print(f"startup: {error}; printing the run after 90 % as a lower bound", file=sys.stderr)
+            ready = time[-1]
+        figures.append(("ready_us", (max(ready, reached) - reached) * 1e6))
     return figures
 
 

@@ -28,6 +28,10 @@ def bump(time, start, height, width=200e-9):
 
 # supply step
 
+def supply_steps(time):
+    return 1.2 + 0.02 * ((time >= 5e-6) & (time < 8e-6))
+
+
 @pytest.mark.parametrize("first, second", [(2e-6, -3e-6), (-3e-6, 2e-6)])
 def test_supply_currents_take_the_largest_change_either_way(tmp_path, first, second):
     time = np.linspace(0, 11e-6, 2201)
@@ -36,7 +40,8 @@ def test_supply_currents_take_the_largest_change_either_way(tmp_path, first, sec
     flat = np.full_like(time, 0.45)
     write_columns(tmp_path / "tran.txt", "time", time,
                   {"shaper": flat + bump(time, 5e-6, 4e-3), "fold": flat, "input": flat,
-                   "branch": branch, "sink": sink, "st_pre": np.zeros_like(time)})
+                   "branch": branch, "sink": sink, "supply": supply_steps(time),
+                   "st_pre": np.zeros_like(time)})
     (tmp_path / "hits.txt").write_text("hit 5e-6 0\nhit 8e-6 0\n")
     figures = dict(post.supply(tmp_path))
     assert figures["branch_ua"] == pytest.approx(3.0, rel=1e-3)
@@ -49,7 +54,8 @@ def test_supply_needs_the_branch_currents(tmp_path):
     time = np.linspace(0, 11e-6, 221)
     flat = np.full_like(time, 0.45)
     write_columns(tmp_path / "tran.txt", "time", time,
-                  {"shaper": flat, "fold": flat, "input": flat, "st_pre": np.zeros_like(time)})
+                  {"shaper": flat, "fold": flat, "input": flat, "supply": supply_steps(time),
+                   "st_pre": np.zeros_like(time)})
     (tmp_path / "hits.txt").write_text("hit 5e-6 0\nhit 8e-6 0\n")
     with pytest.raises(MeasureError, match="no vector branch, sink"):
         post.supply(tmp_path)
