@@ -1,18 +1,20 @@
-"""The settling residual, the baseline and the gain over fixed-seed mismatch samples.
+"""The settling residual, the baseline, the gain and the level margins over fixed-seed mismatch.
 
-python3 -m opal_strip.mismatch [FOLDER]   runs them at three corners on the extracted core and
-writes doc/mismatch.md. This runs outside signoff, because signoff samples only the rows that ask
-for samples, and no row samples the channel or the pulse bench.
+python3 -m opal_strip.mismatch [FOLDER]   runs them on the extracted core, the first three at three
+corners and the level margins at two hot ones, and writes doc/mismatch.md. This runs outside
+signoff, because signoff samples only the rows that ask for samples, and no row samples the
+channel, the pulse or the levels bench.
 """
 
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from opal_strip import kit, post
+from opal_strip import kit, measure, post
 from opal_strip.crossings import commit, failure_reason, publish, spec_bounds
 from opal_strip.measure import MeasureError
 
@@ -21,6 +23,7 @@ SEEDS = list(range(1, 17))
 PARALLEL = 2
 DOC = kit.ROOT / "doc" / "mismatch.md"
 BENCHES = ["settling", "channel", "pulse"]
+LEVEL_CORNERS = ["ss_hot", "ff_hot"]
 
 # key, bench, printed name, its place among the bench's figures of that name, heading, unit,
 # digits, and the specification's row that holds it (none for the baseline)
@@ -75,15 +78,30 @@ def extremes(samples):
     return (least, samples[least]), (greatest, samples[greatest])
 
 
+def level_margins(folder):
+    """(window, margin in mV) of every margin_mv that the levels bench prints.
+
+    The windows are named after the bench's margin_* vectors, in the sorted order in which the
+    bench prints their margins.
+    """
+    figures = post.levels(folder)
+    vectors = measure.read_wrdata(Path(folder) / "levels.txt")
+    names = sorted(key for key in vectors if key.startswith("margin_"))
+    if len(names) != len(figures) or any(name != "margin_mv" for name, _ in figures):
+        raise MeasureError(f"{len(figures)} figures for the {len(names)} windows of levels.txt")
+    return [(window.removeprefix("margin_"), value) for window, (_, value) in zip(names, figures)]
+
+
 def simulate(task):
     bench, corner, seed, folder = task
     header = kit.header(corner) if seed is None else mismatch_header(corner, seed)
+    read = level_margins if bench == "levels" else post.BENCHES[bench]
     try:
         kit.run(kit.bench_deck(f"{bench}.sp", header, kit.leaf_cells(extracted=True)), folder)
     except (kit.KitError, subprocess.TimeoutExpired) as error:
         return None, "crashed: " + failure_reason(error, folder)
     try:
-        return list(post.BENCHES[bench](folder)), None
+        return list(read(folder)), None
     except MeasureError as error:
         return None, f"no figure: {error}"
 
@@ -95,8 +113,16 @@ def pick(figures, name, index):
 
 
 def limits():
-    """(least, greatest) of every row that FIGURES names, from the specification's limits."""
-    return spec_bounds({figure[7] for figure in FIGURES if figure[7]})
+    """(least, greatest) of every row that FIGURES names, from the specification's limits, and of
+    the project's own levels row, from the channel's configuration."""
+    bounds = spec_bounds({figure[7] for figure in FIGURES if figure[7]})
+    table = tomllib.loads((kit.ROOT / "signoff" / "opal_strip.toml").read_text())
+    found = [(row.get("min"), row.get("max")) for row in table.get("spec", [])
+             if row.get("name") == "levels"]
+    if len(found) != 1:
+        raise MeasureError("the channel's configuration has no single levels row")
+    bounds["levels"] = found[0]
+    return bounds
 
 
 def limit_text(bounds):
@@ -186,9 +212,60 @@ def sample_table(results, rows, first):
     return lines
 
 
+def least_margin(margins):
+    """(window, margin) of the smallest margin of one run, the first window on a tie."""
+    if not margins:
+        raise MeasureError("no level margins")
+    return min(margins, key=lambda margin: margin[1])
+
+
+def level_rows(corner, results, bound):
+    """Summary line of the level margins at one corner, its sample lines, its failures and a
+    console line."""
+    least, failures, samples = {}, [], []
+    for seed in [None] + SEEDS:
+        margins, error = results[("levels", corner, seed)]
+        where = f"{corner} seed {seed}" if seed is not None else f"{corner} without mismatch"
+        label = "without mismatch" if seed is None else str(seed)
+        if error:
+            failures.append(f"{where}, levels bench: {error}")
+            samples.append(f"| {label} | {'crashed' if error.startswith('crashed') else 'no figure'} | |")
+            continue
+        window, value = least_margin(margins)
+        samples.append(f"| {label} | {value:.2f} | {window} |")
+        if seed is not None:
+            least[seed] = (window, value)
+
+    nominal = results[("levels", corner, None)][0]
+    cells = [f"{len(least)} of {len(SEEDS)}"]
+    values = {seed: value for seed, (_, value) in least.items()}
+    try:
+        stats = spread(values.values())
+        (low_seed, low), _ = extremes(values)
+        cells += [f"{stats['mean']:.2f}", f"{stats['sigma']:.2f}", f"{low:.2f}", str(low_seed),
+                  least[low_seed][0]]
+        console = (f"levels at {corner}: least margin {low:.2f} mV, seed {low_seed},"
+                   f" {least[low_seed][0]}")
+    except MeasureError as error:
+        failures.append(f"{corner}: no spread of the least level margin ({error})")
+        cells += ["none"] * 5
+        console = f"levels at {corner}: no least margin ({error})"
+    if nominal:
+        window, value = least_margin(nominal)
+        cells.append(f"{value:.2f} ({window})")
+    else:
+        cells.append("none")
+    missed = [seed for seed, value in values.items() if outside(value, bound)]
+    cells += [limit_text(bound) + " (levels)", str(len(missed))]
+    failures += [f"{corner} seed {seed}: least level margin {values[seed]:.2f} mV at"
+                 f" {least[seed][0]} against {limit_text(bound)} (row levels)"
+                 for seed in sorted(missed)]
+    return f"| {corner} | " + " | ".join(cells) + " |", samples, failures, console
+
+
 def write_doc(results, bounds):
     lines = [
-        "# Mismatch of the baseline, the settling residual and the gain",
+        "# Mismatch of the baseline, the settling residual, the gain and the levels",
         "",
         "This file is written by `python3 -m opal_strip.mismatch` (`make mismatch`) and is not"
         " edited by hand. It was generated on commit " + commit() + ".",
@@ -204,7 +281,8 @@ def write_doc(results, bounds):
         " `.option seed=N`, which draws every device's own `agauss` offsets. These are the same"
         " libraries and seeds that signoff uses for its own samples. `signoff sim` serves only"
         " for the settling bench, because it samples only the rows that ask for samples and no"
-        " row samples the channel or the pulse bench, so every bench runs here through the kit.",
+        " row samples the channel, the pulse or the levels bench, so every bench runs here"
+        " through the kit.",
         "",
         "The baseline is the comparator input's level before the first hit (`baseline_mv` of the"
         " channel bench). The residual is the distance from baseline 175 ns after a 16 fC hit as"
@@ -213,6 +291,12 @@ def write_doc(results, bounds):
         " output and the peaking time are the pulse bench's (`gain_mv_fc`, `peaking_ns`). Each"
         " figure is held to the specification's row named beside its limit, and every sample"
         " outside it is listed under Failures.",
+        "",
+        f"The levels bench runs over the same seeds at {' and '.join(LEVEL_CORNERS)}. Each of its"
+        " margins is the distance of a node to the edge of its window, idle and at the 16 fC peak"
+        " (`margin_mv`), and the window is named after the bench's vector (`margin_source_cascode`"
+        " is source_cascode). A sample's figure is its least margin, held to the project's own"
+        " levels row.",
         "",
         "## Summary",
         "",
@@ -235,6 +319,20 @@ def write_doc(results, bounds):
         lines += ["", f"## Samples at {corner}", ""]
         lines += sample_table(results, [(seed, corner, seed) for seed in SEEDS], "Seed")
 
+    lines += ["", "## Level margins", "",
+              "| Corner | Samples | Mean (mV) | Sigma (mV) | Least (mV) | Seed | Window"
+              " | Without mismatch (mV) | Limit (mV) | Samples outside the limit |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    level_samples = []
+    for corner in LEVEL_CORNERS:
+        summary, samples, corner_failures, console = level_rows(corner, results, bounds["levels"])
+        lines.append(summary)
+        level_samples += ["", f"### Least level margin of each sample at {corner}", "",
+                          "| Seed | Least margin (mV) | Window |", "|---|---|---|"] + samples
+        failures += corner_failures
+        print(console)
+    lines += level_samples
+
     return publish(DOC, lines, failures)
 
 
@@ -247,6 +345,10 @@ def main(argv):
             for bench in BENCHES:
                 name = "nominal" if seed is None else f"seed_{seed}"
                 tasks.append((bench, corner, seed, folder / corner / name / bench))
+    for corner in LEVEL_CORNERS:
+        for seed in [None] + SEEDS:
+            name = "nominal" if seed is None else f"seed_{seed}"
+            tasks.append(("levels", corner, seed, folder / corner / name / "levels"))
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         outcomes = list(pool.map(simulate, tasks))
     results = {(bench, corner, seed): outcome
