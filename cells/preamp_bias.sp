@@ -122,4 +122,21 @@ xswgc gcfilt stb ib vdd sg13_lv_pmos w=4u l=0.13u
 * the filter switches are pmos, because the gates they short sit near vdd while the
 * reference starts
 
+* wire loads to the core's ports
+cwire_fold fold vss 5f
+cwire_g1c g1c vss 10f
+cwire_g3 g3 vss 10f
+cwire_nc nc vss 10f
+cwire_nd nd vss 5f
+cwire_snk snk vss 5f
+cwire_vgf vgf vss 5f
+cwire_rep rep vss 5f
+cwire_gfilt gfilt vdd 10f
+cwire_gcfilt gcfilt vdd 10f
+* the source gates run over a vdd strap, so their wire follows the supply
+cwell_fold fold vss 115f
+* xm3's own n-well on fold (1199 um2, 182 um of edge as drawn) has no substrate capacitance in the
+* extraction. value from the kit's deep n-well junction (ddnwpsub: 70 af/um2 and 471 af/um at 0 v,
+* mj 0.39), the nearest figures it has, taken at 0.6 v
+
 .ends preamp_bias
