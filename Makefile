@@ -27,7 +27,7 @@ signoff: setup extract
 clean:
 	rm -rf build spec .pytest_cache
 
-crossings: setup
+crossings: setup extract
 	$(PYTHON) -m opal_strip.crossings
 
 # long records on the extracted core

@@ -1,7 +1,7 @@
 """Each block's shortest bench at the crossings of process, passives, supply and temperature.
 
 python3 -m opal_strip.crossings [FOLDER]   runs them and writes doc/crossings.md.
-This runs outside signoff, on the schematic, because the locked corners do not include these.
+This runs outside signoff, on the extracted core, because the locked corners do not include these.
 """
 
 import subprocess
@@ -16,7 +16,7 @@ from opal_strip.measure import MeasureError
 # start-up of the bias and the preamplifier, the preamplifier's loops at 10 pF and 1 pF, the
 # supply step, the pulse, and the level windows
 BENCHES = ["startup", "stability", "supply", "pulse", "levels"]
-PARALLEL = 2
+PARALLEL = 4
 DOC = kit.ROOT / "doc" / "crossings.md"
 RAMPS = ["1 us ramp", "1 ms ramp"]
 
@@ -84,7 +84,8 @@ def labels(bench, folder, name, count):
 def simulate(task):
     bench, crossing, folder = task
     try:
-        kit.run(kit.bench_deck(f"{bench}.sp", kit.header(crossing), kit.leaf_cells()), folder)
+        kit.run(kit.bench_deck(f"{bench}.sp", kit.header(crossing), kit.leaf_cells(extracted=True)),
+                folder)
     except (kit.KitError, subprocess.TimeoutExpired) as error:
         return None, "crashed: " + str(error).strip().splitlines()[0]
     try:
@@ -196,8 +197,8 @@ def write_doc(results):
         "",
         "Each block's shortest bench is run once at every crossing of process, passives, supply"
         " and temperature that the specification's ranges allow, beyond the five corners that"
-        " signoff runs. The runs are outside signoff and on the schematic, with the kit's models"
-        " for each crossing and the benches unchanged. Every figure is held to the"
+        " signoff runs. The runs are outside signoff, on the preamplifier core's merged extraction and"
+        " the other blocks' schematics, with the kit's models for each crossing and the benches unchanged. Every figure is held to the"
         " specification's row for it, and the project's own rows are marked (own). A figure"
         " with no row is printed for reference.",
         "",

@@ -20,7 +20,7 @@ from opal_strip.measure import MeasureError
 
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 SEEDS = list(range(1, 17))
-PARALLEL = 2
+PARALLEL = 4
 DOC = kit.ROOT / "doc" / "mismatch.md"
 BENCHES = ["settling", "channel", "pulse"]
 LEVEL_CORNERS = ["ss_hot", "ff_hot"]
