@@ -222,3 +222,114 @@ specification and the changed plan went to one more reviewer, who worked by hand
      - minor
      - Kept. The phase margin at 1 pF is 54 deg or more on the extracted core.
      - stability bench at every corner
+
+Review of the drawn core and the model
+--------------------------------------
+
+The channel with its drawn and extracted core was read cell by cell, and the supply step was taken
+apart at every corner in copies with one mechanism at a time made ideal. The figures in the
+failing cases are from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S6
+     - The supply step moved the shaper output by 22 to 59 mV, and by 168 mV at ss transistors on
+       best-case passives, hot, where the source cascode leaves saturation. The source cascode's
+       filtered gate, src's lag through the cascode's gain and 16 to 20 fC pushed into fold each
+       take a part, and the floor with every preamplifier mechanism ideal is under the limit.
+     - serious
+     - Not fixed. A gain-boosted source cascode was built in three attempts and cut the figure to
+       10 to 17.5 mV (18.5 to 33.5 mV once its own loop had 68 deg), but raised ENC by 29 %, so it
+       was not adopted (design note on the boosted source cascode). The row stays open.
+     - supply bench at every corner with branch_20ns_ua and branch_400ns_ua; make supply-budget
+       (doc/supply_budget.md); make crossings
+   * - S7
+     - The input-branch source carried 38 % of the output noise power at tt and the input device
+       26.5 %. ENC was 612 e against about 315 e for the input device alone.
+     - serious
+     - Not fixed. Cutting xm2's noise needs a lower gm/ID, and with it a larger Vsd, which the
+       source stack does not have at ss_hot. The boosted cascode made it worse. The project's own
+       50 % row stays open.
+     - noise bench at every corner, input_share_pct and the per-device listing
+   * - D2
+     - At ss_hot the supply current settled 9.7 us after 90 %, but the comparator input was still
+       4.3 mV from its idle level at 11 us. The ramps left the detector's 1 uF noise capacitor at
+       0 V, so its resistor drew about 5 nA from the input.
+     - serious
+     - The detector's noise resistor returns to a low-pass copy of the input level. The startup
+       bench prints ready_us, held by a row of the project's own to 10 us. It reads 11 to 17 us
+       on the fast ramp, because the source's gate filter settles last after the start-up branch
+       releases, so the row stays open (design note on start-up readiness).
+     - startup bench at every corner, ready_us
+   * - D3
+     - The least level margin was 1.8 mV at ff_hot, and ff transistors on worst-case passives,
+       hot, missed by 7 mV, while the baseline's sigma is 9 mV.
+     - serious
+     - make mismatch runs the levels bench at ss_hot and ff_hot over its 16 seeds and records the
+       least margin with its window.
+     - make mismatch (doc/mismatch.md); make crossings (doc/crossings.md)
+
+Review of the boosted source cascode
+------------------------------------
+
+The boosted source cascode changed the architecture, so the specification and the changed plan
+went to one reviewer, who worked by hand. The severities are the reviewer's own. The structure was measured on a working copy of the
+cells and then dropped for its noise, so most cases are answered by those measurements, which the
+design note on the boosted source cascode lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S8.1
+     - With nothing at y the booster loop has no phase margin (estimate −13 deg).
+     - high
+     - Measured 8 deg at tt and 23 deg at ss_hot through a series probe at the pair's gate. With
+       0.3 pF from y to VDD it crosses at 25 to 60 MHz with 68 to 80 deg. Not in the cells.
+     - loop-gain runs on the working copy; a booster probe in the stability bench if the structure
+       returns
+   * - S8.2
+     - The plan's own figures miss 5 mV at every corner, and its budget undercounts the return
+       factor (0.029, not 0.02). The fold share needs under 0.13 pF of capacitance to nodes that
+       follow VDD, less than xm2c alone.
+     - high
+     - Agreed. The row stays open. The next step in the design note is a replica of the fold
+       charge driven by an inverted copy of the step.
+     - supply bench at every corner
+   * - S8.3
+     - The level of refa is not defined, and gcfilt sits near the follower sink's saturation
+       limit at ss_cold.
+     - high
+     - refa is the drain of xm2r in the self-biased cascode reference, 0.16 to 0.30 V under VDD over the corners.
+       The follower sink had 0.13 V at ss_hot against 0.16 V of saturation voltage in attempt 3.
+     - operating points of the working copy at every corner
+   * - S8.4
+     - The pair's drain-source voltage does not track VDD and falls into triode at fs, cold.
+     - medium
+     - Seen at three corners in the first sizing and mended by higher-density pair devices. The
+       crossings were not run on the working copy.
+     - not covered, since the structure was dropped
+   * - S8.5
+     - The booster's noise is missing from the ENC budget (estimate 160 e).
+     - low
+     - Measured larger: ENC 789 to 873 e against 612 to 680 e, with the booster's four devices at
+       38 % of the output noise power. This is why the structure was dropped.
+     - noise bench on the working copy at every corner
+   * - S8.6
+     - Bookkeeping. The plan's power figure, the cascode's current density and the gate filter's
+       time constant did not add up.
+     - low
+     - Corrected in the design note. The working copy drew 3.94 mW at tt.
+     - power bench on the working copy

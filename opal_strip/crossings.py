@@ -102,7 +102,7 @@ def simulate(task):
 # the records and pictures that the long runs write
 GENERATED = ["doc/crossings.md", "doc/mismatch.md", "doc/linearity.md", "doc/linearity.png",
              "doc/spectra.md", "doc/noise_spectrum.png", "doc/model.md", "doc/model_enc.png",
-             "doc/currents.md"]
+             "doc/currents.md", "doc/supply_budget.md"]
 
 
 def commit():

@@ -22,8 +22,9 @@ process, supply and temperature with no trim. Five Rpz units match five Cpz unit
 sink and the folded cascode are gain-boosted, which holds A0·Cf/Ctot above 50 at every corner,
 and the folded cascode's booster follows a ground-referred reference whose temperature
 coefficient keeps room above the 16 fC peak and under the input-branch source. The
-input-branch source has its gates filtered to VDD by MIM capacitors. The supply-step row is not
-met yet, and signoff/pending gives the reason.
+input-branch source has its gates filtered to VDD by MIM capacitors. The supply-step row, the
+input device's share of the noise and the comparator input's readiness after start-up (the
+latter two the project's own rows) are not met yet, and signoff/pending gives the reasons.
 
 A noise and error model (opal_strip/model.py) fits the series white, 1/f and parallel densities
 to the channel's noise at every corner and evaluates the ENC with the shape coefficients of the
@@ -72,7 +73,7 @@ commands installs the pinned Python packages first and builds what it needs:
 
 | command | what it does |
 |---|---|
-| `make main` | draws and extracts the preamplifier core, then runs the channel at the typical corner and prints gain, peaking time and ENC |
+| `make main` | draws and extracts the preamplifier core, then runs the pulse and noise benches at the typical corner and prints each row's status; it ends with status 0 when the benches ran, with a missed row printed as missed, and fails when a bench could not run |
 | `make test` | runs the measurement, layout-rule and extraction tests |
 
 Other targets:
@@ -84,8 +85,9 @@ Other targets:
 | `make rules` | the project's own latch-up (LU.b) and wide-metal spacing checks on the drawn core |
 | `make extract` | extracts the core with Magic through signoff and merges its parallel fingers |
 | `make signoff` | runs the whole sign-off of the channel |
-| `make crossings` | runs start-up, stability, supply, pulse and levels at the crossings of process, passives, supply and temperature and writes doc/crossings.md |
-| `make mismatch` | runs the settling, channel and pulse benches on the extracted core over 16 fixed seeds at tt, ss_hot and ff_cold and writes doc/mismatch.md |
+| `make crossings` | runs start-up, stability, supply, pulse and levels on the extracted core at the crossings of process, passives, supply and temperature and writes doc/crossings.md |
+| `make mismatch` | runs the settling, channel and pulse benches on the extracted core over 16 fixed seeds at tt, ss_hot and ff_cold, and the levels bench at ss_hot and ff_hot, and writes doc/mismatch.md |
+| `make supply-budget` | runs the supply bench at every corner on the whole channel and on copies with one mechanism at a time made ideal, and writes doc/supply_budget.md |
 | `make linearity-long` | runs 1 to 16 fC in 1 fC steps on the extracted core at every corner and writes doc/linearity.md and doc/linearity.png |
 | `make spectra` | runs the noise from 1 Hz to 10 GHz on the extracted core at every corner and writes doc/spectra.md and doc/noise_spectrum.png |
 | `make currents` | reads the main branch currents at the operating point at every corner on the extracted core and writes doc/currents.md |
