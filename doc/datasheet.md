@@ -13,7 +13,7 @@ filters, start-up, shaper, follower and bias generator are simulated from their 
 | port | direction | description |
 |---|---|---|
 | in | input | strip electrode; DC level is the input device's Vgs (0.23 to 0.36 V over the corners) |
-| out | output | follower output into the comparator input (100 fF); baseline 149 mV at tt, 137 mV at ff_cold and 168 mV at ss_hot (`make mismatch`, its runs without mismatch on the extracted core) |
+| out | output | follower output into the comparator input (100 fF); baseline 145 mV at tt, 133 mV at ff_cold and 165 mV at ss_hot, sigma 9 to 10 mV over mismatch (`make mismatch` on the extracted core) |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | substrate and signal ground |
 
@@ -201,33 +201,69 @@ times, and the sweep's ENC at the drawn width is 0.2 % over its minimum.
 ## Supply rejection
 
 A 20 mV step on VDD with 1 ns edges moves the shaper output by 22 to 59 mV against the 5 mV
-limit. Within 2 ns of the edge the input-branch cascode's gate-drain capacitance puts about
-14 fC into the fold node, and its MIM-filtered gate and the source node lag VDD by about 1 mV,
-so the input branch carries 3.7 to 15 uA more for about a microsecond. The supply bench prints
-the input-branch and sink current changes (branch_ua, sink_ua) beside the shift. The shaper
-blocks alone move the output by 2.3 mV at tt and 3.7 mV at ss_hot. The attempts so far are in
-doc/notes/preamp-supply-step.md.
+limit. The supply bench prints the input-branch current 20 ns and 400 ns after the worse edge
+beside the shift (branch_20ns_ua, branch_400ns_ua): 2.5 and 3.1 uA more at tt, 7.1 and 10.4 uA at
+ss_hot. `make supply-budget` runs the supply bench on the whole channel and on copies in which one
+mechanism at a time is made ideal (doc/supply_budget.md, commit 44fc8d5, the final cells). Each
+share is the whole figure less the copy's, so the shares need not add up.
+
+| mechanism (mV) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| whole channel | 25.7 | 36.7 | 59.1 | 28.4 | 22.1 |
+| source cascode's gate (gcfilt) lagging VDD | 8.7 | 12.8 | 15.1 | 11.0 | 7.5 |
+| src lagging VDD through xm2's output conductance | 11.9 | 21.3 | 37.6 | 13.6 | 9.5 |
+| charge pushed into fold through 0.76 to 0.99 pF | 4.6 | 3.1 | 2.5 | 5.2 | 4.6 |
+| bias generator | 0 | 0 | 0 | 0 | 0 |
+| shaper, follower and bias alone (preamplifier output held) | 2.2 | 1.8 | 3.8 | 2.0 | 2.7 |
+| floor, every preamplifier mechanism ideal | 2.3 | 4.7 | 11.6 | 1.7 | 2.1 |
+
+Within 10 ns of a rising edge 16 to 20 fC enter the fold node through capacitance and another 23
+to 71 fC through the cascode's channel current. A boosted source cascode, which holds src on a
+filtered copy of the reference drain, brought the figure to 10 to 17.5 mV, or 18.5 to 33.5 mV with
+68 deg of margin in its own loop, but raised ENC to 789 to 873 e, and the cells keep the filtered
+cascode (design note on the boosted source cascode).
+
+## Start-up
+
+The startup bench ramps the supply from 0 V in 1 us and in 1 ms. start_us is the time from 90 %
+of the supply until the supply current stays within 5 % of its idle value with every start-up
+branch off, and ready_us the time until the comparator input also stays within 1 mV of its idle
+level (the project's own row, at most 10 us). The supply current settles in 6.6 to 9.7 us after
+the fast ramp. The comparator input is ready 11 to 17 us after it, because the input-branch
+source's 100 kohm gate filter settles last once the start-up branch releases. On the slow ramp the
+comparator input follows the still-rising supply at 14 to 48 mV/V, so it is ready only once the
+ramp ends (design note on start-up readiness). The detector model's noise resistor returns to a
+low-pass copy of the input level, so the ramps draw no current from the input through it.
 
 ## Crossings and mismatch
 
 `make crossings` ran start-up, stability, supply, pulse and levels at the seven crossings of
-process, passives, supply and temperature on the schematic (doc/crossings.md, commit a783e34).
-Pulse, stability and the 1 us start-up pass everywhere. The supply row misses at every crossing,
-the 1 ms start-up takes 46 us at ss transistors on best-case passives at 85 C, and two window
-margins miss by 7 and 19 mV.
+process, passives, supply and temperature on the extracted core (doc/crossings.md, commit 44fc8d5;
+the only uncommitted file in that tree was the supply budget record). Pulse, stability and the
+1 us start-up current pass everywhere. The supply step moves the shaper output by 15.8 to 144.5 mV,
+the 1 ms start-up takes 46 us at ss transistors on best-case passives at 85 C, ready_us misses at
+every crossing, and two window margins miss by 6.1 and 19.5 mV. The startup run at ff transistors
+on worst-case passives, cold, exceeded the record's 600 s run limit and gave no figure.
 
 `make mismatch` ran the settling, channel and pulse benches over 16 fixed seeds at tt, ss_hot and
-ff_cold on the extracted core (doc/mismatch.md, commit 43d99bf). Every sample holds every row.
+ff_cold, and the levels bench at ss_hot and ff_hot, on the extracted core (doc/mismatch.md, commit
+44fc8d5).
 
 | corner | baseline at the comparator input, mean and sigma (mV) | worst residual (%) | comparator gain at 1 fC, mean and sigma (mV/fC) | shaper gain at 4 fC, mean and sigma (mV/fC) |
 |---|---|---|---|---|
-| tt | 146.5, 9.4 | 0.56 | 18.68, 0.16 | 21.79, 0.18 |
-| ss_hot | 165.3, 9.9 | 1.06 | 16.34, 0.13 | 19.36, 0.15 |
-| ff_cold | 134.9, 9.0 | 0.37 | 20.54, 0.18 | 23.64, 0.20 |
+| tt | 143.2, 9.4 | 0.56 | 18.62, 0.16 | 21.78, 0.18 |
+| ss_hot | 162.1, 9.9 | 1.09 | 16.30, 0.14 | 19.35, 0.15 |
+| ff_cold | 131.6, 9.0 | 0.37 | 20.49, 0.18 | 23.63, 0.20 |
 
-The gain has little room for mismatch at the two ends: the comparator gain at ss_hot is 2.6
-sigma over its 16 mV/fC floor and the shaper gain at ff_cold 1.8 sigma under its 24 mV/fC
-ceiling (doc/notes/mismatch-route.md).
+| corner | least level margin, mean and sigma (mV) | least sample | samples under 0 |
+|---|---|---|---|
+| ss_hot | 10.5, 4.4 | 2.8 mV, source cascode | 0 of 16 |
+| ff_hot | 2.5, 5.7 | -10.0 mV, lowpass 1 low | 5 of 16 |
+
+The gain has little room for mismatch at the two ends: the comparator gain at ss_hot is 2.2
+sigma over its 16 mV/fC floor and the shaper gain at ff_cold 1.8 sigma under its 24 mV/fC ceiling
+(doc/notes/mismatch-route.md). At ff_hot lowpass 1's output at the 16 fC peak needs about 15 mV
+more room to hold at 3 sigma.
 
 ## Layout
 
@@ -246,8 +282,12 @@ The project's own checks (`make rules`) find no LU.b or wide-metal spacing viola
 | noise model, predictions, width optimum | `make model-record`, runs of commit bab2e7b | model, fitted to the extracted core; transistor points on the extracted core |
 | operating currents | `make currents`, commit 769c2b7 | extracted core |
 | linearity, spectra | `make linearity-long`, `make spectra`, commit f4d0cb1 | extracted core |
-| mismatch | `make mismatch`, commit 43d99bf | extracted core |
-| crossings | `make crossings`, commit a783e34 | schematic |
+| mismatch | `make mismatch`, commit 44fc8d5 | extracted core |
+| crossings | `make crossings`, commit 44fc8d5 | extracted core |
+| supply budget | `make supply-budget`, commit 44fc8d5 | extracted core, with ideal copies of one mechanism at a time |
 | layout checks | CI run of commit 306a811, `signoff run signoff/preamp.toml`, and `make rules` | drawn core |
 
-The cells of the channel did not change between these commits.
+The cells of the channel did not change between these commits, except that commit 896e1f0 gave the
+preamplifier periphery its wire loads and the folded cascode's n-well capacitance on fold. Those
+are capacitors, so the operating currents stand. The model, linearity and spectra records were
+not run again after it, and the channel's ENC moved by under 0.4 % at every corner.
