@@ -7,6 +7,7 @@ vdrive drive 0 0
 set wr_singlescale
 set wr_vecnames
 save v(vdd) vsupply#branch v(out) v(xchan.xpre.st) v(xchan.xbias.st) v(xchan.xbias.vca2)
+optran 0 0 0 10n 20u 10u
 tran 5n 10u 0 20n
 let supply = v(vdd)
 let supply_current = vsupply#branch
