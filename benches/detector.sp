@@ -9,6 +9,6 @@ rshot in shot 51.73meg tc1=3.3317e-3
 * shot follows the input level through a 1 mhz low-pass, so rshot carries no dc current, also in a
 * uic ramp, while its noise current still returns to ground in the shaper's band
 ecopy copy 0 in 0 1
-rcopy copy shot 0.159
-cshot shot 0 1u
+rcopy copy shot 159k
+cshot shot 0 1p
 .ends detector

@@ -264,7 +264,7 @@ failing cases are from those runs.
        0 V, so its resistor drew about 5 nA from the input.
      - serious
      - The detector's noise resistor returns to a low-pass copy of the input level. The startup
-       bench prints ready_us, held by a row of the project's own to 10 us. It reads 11 to 17 us
+       bench prints ready_us, held by a row of the project's own to 10 us. It reads 13 to 20 us
        on the fast ramp, because the source's gate filter settles last after the start-up branch
        releases, so the row stays open (design note on start-up readiness).
      - startup bench at every corner, ready_us

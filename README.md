@@ -37,7 +37,7 @@ The preamplifier core is drawn and extracted, and every channel figure below is 
 extracted netlist (Magic's extraction, its parallel fingers merged by layout/fingers.py), with
 the other blocks simulated from their schematics. The table is spec/table.md as
 `signoff run signoff/opal_strip.toml` wrote it in the CI run (`bash .ci/run`) of 2026-12-24 on a
-clean clone of commit 306a811, which ended in SIGNOFF OPEN. signoff words each status "on the
+clean clone of commit e9cd338, which ended in SIGNOFF OPEN. signoff words each status "on the
 schematic" because the configuration is of kind models. In the same run signoff/preamp.toml,
 the drawn core alone, ended in SIGNOFF PASS with DRC clean, LVS matched and its layout fault
 caught. Only SIGNOFF PASS is signed off. Rows that are not met stand in signoff/pending with
@@ -45,24 +45,25 @@ their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| equivalent noise charge at 10 pF and 25 ns, extracted core: .noise integrated at the shaper output over the peak response to one electron | at most 1000 | 679.61 | e rms | ff_hot | 571.05 | 679.61 | met on the schematic |
-| stretch goal, extracted core, typical corner | at most 750 | 611.95 | e rms | tt | 611.95 | 611.95 | met on the schematic (stretch) |
-| peaking time, 25 ns within 25% | at least 18.75, at most 31.25 | 19.414 | ns | ff_cold | 19.414 | 27.846 | met on the schematic |
-| gain at the shaper output, 20 mV/fC within 20% | at least 16, at most 24 | 23.588 | mV/fC | ff_cold | 19.333 | 23.588 | met on the schematic |
-| integral nonlinearity over 0 to 16 fC, as a share of full scale | at most 2 | 0.50099 | % | ff_hot | 0.035659 | 0.50099 | met on the schematic |
-| shaper output moved by a 20 mV supply step with 1 ns edges (5 mV is 0.25 fC) | at most 5 | 59.438 | mV | ss_hot | 22.403 | 59.438 | missed on the schematic |
-| after 16 fC, distance from baseline 175 ns after the charge arrives, as a share of the peak | at most 2 | 0.48034 | % | ss_hot | 0.052813 | 0.48034 | met on the schematic |
-| the same over fixed-seed mismatch samples, since the pole-zero cancellation rests on matching | at most 2 | 0.55614 | % | tt sample 2 | 0.01994 | 0.55614 | met on the schematic |
-| whole channel, idle | at most 4 | 3.848 | mW | tt | 3.848 | 3.848 | met on the schematic |
-| whole channel on transistors: every hit's peak at the comparator input over its charge | at least 16, at most 24 | 18.661 | mV/fC | tt | 18.661 | 18.726 | met on the schematic |
-| whole channel on transistors at every corner | at least 16, at most 24 | 16.348 | mV/fC | ss_hot | 16.348 | 20.606 | met on the schematic |
-| phase margin of every feedback loop | at least 45 | 52.614 | deg | ss_hot | 52.614 | 107.58 | met on the schematic |
-| self-biased generator: time from the supply reaching 90% until the channel's current settles | at most 10 | 9.7018 | us | ss_hot | 0 | 9.7018 | met on the schematic |
-| model ENC against transistor ENC at each corner | at most 10 | 1.0796 | % | ss_cold | 0.24787 | 1.0796 | met on the schematic |
-| ENC at the chosen input width over the minimum of a width sweep at fixed input-branch current | at most 3 | 0.188 | % | tt | 0.188 | 0.188 | met on the schematic |
-| every listed node's distance to the edge of its window, idle and at the 16 fC peak (the project's own row) | at least 0 | 1.7666 | mV | ff_hot | 1.7666 | 807.18 | met on the schematic |
-| the input device's share of the output noise power (the project's own row) | at least 50 | 24.887 | % | ss_hot | 24.887 | 27.199 | missed on the schematic |
-| the preamplifier's mid-band loop gain A0·Cf/Ctot at 10 pF | at least 50 | 61.357 |  | ff_hot | 61.357 | 124.49 | met on the schematic |
+| equivalent noise charge at 10 pF and 25 ns, extracted core: .noise integrated at the shaper output over the peak response to one electron | at most 1000 | 677.71 | e rms | ff_hot | 571.09 | 677.71 | met on the schematic |
+| stretch goal, extracted core, typical corner | at most 750 | 611.26 | e rms | tt | 611.26 | 611.26 | met on the schematic (stretch) |
+| peaking time, 25 ns within 25% | at least 18.75, at most 31.25 | 19.451 | ns | ff_cold | 19.451 | 27.906 | met on the schematic |
+| gain at the shaper output, 20 mV/fC within 20% | at least 16, at most 24 | 23.582 | mV/fC | ff_cold | 19.322 | 23.582 | met on the schematic |
+| integral nonlinearity over 0 to 16 fC, as a share of full scale | at most 2 | 0.42365 | % | ff_hot | 0.04526 | 0.42365 | met on the schematic |
+| shaper output moved by a 20 mV supply step with 1 ns edges (5 mV is 0.25 fC) | at most 5 | 59.107 | mV | ss_hot | 22.114 | 59.107 | missed on the schematic |
+| after 16 fC, distance from baseline 175 ns after the charge arrives, as a share of the peak | at most 2 | 0.49091 | % | ss_hot | 0.05532 | 0.49091 | met on the schematic |
+| the same over fixed-seed mismatch samples, since the pole-zero cancellation rests on matching | at most 2 | 0.55838 | % | tt sample 2 | 0.018204 | 0.55838 | met on the schematic |
+| whole channel, idle | at most 4 | 3.8479 | mW | tt | 3.8479 | 3.8479 | met on the schematic |
+| whole channel on transistors: every hit's peak at the comparator input over its charge | at least 16, at most 24 | 18.607 | mV/fC | tt | 18.607 | 18.733 | met on the schematic |
+| whole channel on transistors at every corner | at least 16, at most 24 | 16.308 | mV/fC | ss_hot | 16.308 | 20.621 | met on the schematic |
+| phase margin of every feedback loop | at least 45 | 52.62 | deg | ss_hot | 52.62 | 107.59 | met on the schematic |
+| self-biased generator: time from the supply reaching 90% until the channel's current settles | at most 10 | 9.6955 | us | ss_hot | 0 | 9.6955 | met on the schematic |
+| model ENC against transistor ENC at each corner | at most 10 | 1.0588 | % | ss_cold | 0.30899 | 1.0588 | met on the schematic |
+| ENC at the chosen input width over the minimum of a width sweep at fixed input-branch current | at most 3 | 0.4336 | % | tt | 0.4336 | 0.4336 | met on the schematic |
+| every listed node's distance to the edge of its window, idle and at the 16 fC peak (the project's own row) | at least 0 | 2.4848 | mV | ff_hot | 2.4848 | 805.61 | met on the schematic |
+| time from the supply reaching 90% until the comparator input stays within 1 mV of its idle level, every start-up branch off (the project's own row) | at most 10 | 93.035 | us | ss_hot | 13.021 | 93.035 | missed on the schematic |
+| the input device's share of the output noise power (the project's own row) | at least 50 | 24.827 | % | ss_hot | 24.827 | 27.129 | missed on the schematic |
+| the preamplifier's mid-band loop gain A0·Cf/Ctot at 10 pF | at least 50 | 59.058 |  | ff_hot | 59.058 | 116.83 | met on the schematic |
 
 ## Set-up and use
 

@@ -40,7 +40,7 @@ filters, start-up, shaper, follower and bias generator are simulated from their 
 The output sink's cascode and the folded cascode are gain-boosted, so the preamplifier's
 A0·Cf/Ctot is 61 to 124 over the corners. Its open-loop gain has its dominant pole near 300 kHz,
 so in the shaper's band (3 to 10 MHz) the loop gain is 2 to 7, and the preamplifier's rise is
-part of the peaking time. The whole channel draws 3.85 mW at tt.
+part of the peaking time. The whole channel draws 3.85 mW at tt (CI run of commit e9cd338).
 
 ### Operating currents
 
@@ -66,7 +66,7 @@ constant-gm reference, so they rise from the slow cold corner to the fast hot on
 
 ## Performance
 
-The figures are from spec/values.csv of the CI run on a clean clone of commit 306a811 on
+The figures are from spec/values.csv of the CI run on a clean clone of commit e9cd338 on
 2026-12-24 (`bash .ci/run`, which ran `signoff run signoff/opal_strip.toml`), on the extracted
 core, at the five corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C),
 ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), with worst-case passives at the slow corners
@@ -77,22 +77,23 @@ preamp_core in every run. ENC is the .noise estimate: the output noise integrate
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
-| ENC at 10 pF, 25 ns | at most 1000 e rms | 612 | 680 | ff_hot |
-| peaking time | 18.75 to 31.25 ns | 23.2 | 19.4 and 27.8 | ff_cold, ss_hot |
-| gain at the shaper output | 16 to 24 mV/fC | 21.8 | 19.3 and 23.6 | ss_hot, ff_cold |
-| gain at the comparator input | 16 to 24 mV/fC | 18.7 | 16.3 and 20.6 | ss_hot, ff_cold |
-| integral nonlinearity, 0 to 16 fC | at most 2 % | 0.09 | 0.50 | ff_hot |
-| 20 mV supply step at the shaper output | at most 5 mV | 26.0 | 59.4 | ss_hot (missed) |
-| residual 175 ns after 16 fC | at most 2 % | 0.05 | 0.48 | ss_hot |
+| ENC at 10 pF, 25 ns | at most 1000 e rms | 611 | 678 | ff_hot |
+| peaking time | 18.75 to 31.25 ns | 23.3 | 19.5 and 27.9 | ff_cold, ss_hot |
+| gain at the shaper output | 16 to 24 mV/fC | 21.7 | 19.3 and 23.6 | ss_hot, ff_cold |
+| gain at the comparator input | 16 to 24 mV/fC | 18.6 | 16.3 and 20.6 | ss_hot, ff_cold |
+| integral nonlinearity, 0 to 16 fC | at most 2 % | 0.07 | 0.42 | ff_hot |
+| 20 mV supply step at the shaper output | at most 5 mV | 25.7 | 59.1 | ss_hot (missed) |
+| residual 175 ns after 16 fC | at most 2 % | 0.06 | 0.49 | ss_hot |
 | residual over 16 mismatch samples at tt | at most 2 % | | 0.56 | sample 2 |
 | power | at most 4 mW | 3.85 | | |
-| phase margin, every loop | at least 45 deg | 57.9 | 52.6 | ss_hot, preamplifier at 1 pF |
+| phase margin, every loop | at least 45 deg | 57.5 | 52.6 | ss_hot, preamplifier at 1 pF |
 | start-up after 90 % of the supply | at most 10 us | 8.5 | 9.7 | ss_hot, 1 us ramp |
-| ENC at the chosen input width over the sweep's minimum | at most 3 % | 0.19 | | |
-| model ENC against transistor ENC at 10 pF | at most 10 % | 0.60 | 1.08 | ss_cold |
-| A0·Cf/Ctot (the project's own row) | at least 50 | 94 | 61 | ff_hot |
-| window margins, idle and at 16 fC (the project's own row) | at least 0 mV | 30 | 1.8 | ff_hot, lowpass 1 low |
-| input device's share of output noise (the project's own row) | at least 50 % | 26.5 | 24.9 | ss_hot (missed) |
+| comparator input ready after 90 % of the supply (the project's own row) | at most 10 us | 16.9 | 93.0 | ss_hot, 1 ms ramp (missed) |
+| ENC at the chosen input width over the sweep's minimum | at most 3 % | 0.43 | | |
+| model ENC against transistor ENC at 10 pF | at most 10 % | 0.52 | 1.06 | ss_cold |
+| A0·Cf/Ctot (the project's own row) | at least 50 | 91 | 59 | ff_hot |
+| window margins, idle and at 16 fC (the project's own row) | at least 0 mV | 21 | 2.5 | ff_hot, lowpass 1 low |
+| input device's share of output noise (the project's own row) | at least 50 % | 26.5 | 24.8 | ss_hot (missed) |
 
 The drawn core alone (signoff/preamp.toml, kind analog) passes DRC and LVS and holds its output
 step per fC within the project's 7 to 10.5 mV/fC at every corner in the same run. The same run
@@ -129,19 +130,19 @@ not been traced.
 ## Noise by device
 
 The noise bench lists each device's share of the output noise power (noise_shares.txt in each
-run folder). At tt and ss_hot in the same run:
+run folder). At tt and ss_hot in the CI run of commit e9cd338:
 
 | source | tt share | tt ENC | ss_hot share | ss_hot ENC |
 |---|---|---|---|---|
-| input-branch source xm2 | 38.0 % | 377 e | 36.3 % | 404 e |
-| input device xm1 | 26.5 % | 315 e | 24.9 % | 335 e |
-| output sink xm4 | 6.7 % | 158 e | 6.0 % | 165 e |
+| input-branch source xm2 | 37.9 % | 376 e | 36.2 % | 403 e |
+| input device xm1 | 26.5 % | 314 e | 24.8 % | 334 e |
+| output sink xm4 | 6.7 % | 158 e | 6.0 % | 164 e |
 | NMOS reference diode xm4r | 5.3 % | 141 e | 4.5 % | 141 e |
-| preamplifier core, all devices | 74.2 % | 527 e | 69.9 % | 560 e |
-| preamplifier periphery | 16.4 % | 247 e | 19.5 % | 296 e |
-| lowpass 1 | 5.4 % | 143 e | 6.2 % | 167 e |
+| preamplifier core, all devices | 74.0 % | 526 e | 69.7 % | 560 e |
+| preamplifier periphery | 16.5 % | 248 e | 19.6 % | 297 e |
+| lowpass 1 | 5.5 % | 143 e | 6.2 % | 167 e |
 | lowpass 2 | 3.3 % | 111 e | 4.0 % | 134 e |
-| total | 100 % | 612 e | 100 % | 671 e |
+| total | 100 % | 611 e | 100 % | 670 e |
 
 The input-branch source is the largest source, and the next change of the noise design is there
 (doc/notes/input-noise-share.md).
@@ -229,10 +230,10 @@ The startup bench ramps the supply from 0 V in 1 us and in 1 ms. start_us is the
 of the supply until the supply current stays within 5 % of its idle value with every start-up
 branch off, and ready_us the time until the comparator input also stays within 1 mV of its idle
 level (the project's own row, at most 10 us). The supply current settles in 6.6 to 9.7 us after
-the fast ramp. The comparator input is ready 11 to 17 us after it, because the input-branch
+the fast ramp. The comparator input is ready 13.0 to 20.2 us after it, because the input-branch
 source's 100 kohm gate filter settles last once the start-up branch releases. On the slow ramp the
 comparator input follows the still-rising supply at 14 to 48 mV/V, so it is ready only once the
-ramp ends (design note on start-up readiness). The detector model's noise resistor returns to a
+ramp ends, 56 to 93 us after 90 % (design note on start-up readiness). The detector model's noise resistor returns to a
 low-pass copy of the input level, so the ramps draw no current from the input through it.
 
 ## Crossings and mismatch
@@ -278,7 +279,8 @@ The project's own checks (`make rules`) find no LU.b or wide-metal spacing viola
 
 | figures | run | netlist |
 |---|---|---|
-| performance table, pulse and noise plots | CI run of commit 306a811, `signoff run signoff/opal_strip.toml` | extracted core, other blocks schematic; the model row from the model bench |
+| performance table | CI run of commit e9cd338, `signoff run signoff/opal_strip.toml` | extracted core, other blocks schematic; the model row from the model bench |
+| pulse and noise plots | CI run of commit 306a811, `signoff run signoff/opal_strip.toml` | extracted core, other blocks schematic |
 | noise model, predictions, width optimum | `make model-record`, runs of commit bab2e7b | model, fitted to the extracted core; transistor points on the extracted core |
 | operating currents | `make currents`, commit 769c2b7 | extracted core |
 | linearity, spectra | `make linearity-long`, `make spectra`, commit f4d0cb1 | extracted core |

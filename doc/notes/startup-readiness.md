@@ -55,8 +55,11 @@ the input in the shaper's band. The ENC at tt moved from 611.95 to 610.44 e rms 
 the noise bench's operating point, found by a transient, also carried the extra input current
 before.
 
-The low-pass copy costs run time. The startup testbench took 13 minutes at ff_cold against 1 minute
-with a 1 nF capacitor and 159 ohm for the same corner, but with 1 nF, 10 nF or 100 nF the
-transient operating point at ss_cold failed with a timestep too small. Gmin and source stepping
-fail there with either detector, so the operating point at ss_cold rests on the transient alone,
-and the 1 uF copy is kept.
+The first low-pass copy, 0.159 ohm into 1 uF, made the transients slow (13 minutes for the startup
+testbench at ff_cold, and over 15 minutes for the drawn core's testbench at every corner but one).
+A copy of 159 kohm into 1 pF has the same 1 MHz corner. With it the ENC at tt (611.26 e) and the
+start-up figures at ss_cold (8.06 us and 16.8 us) are unchanged, and the core testbench takes
+about 10 minutes at ss_cold and ss_hot together. Smaller capacitors first seemed to break the
+transient operating point at ss_cold, but that was the startup testbench's idle run, which lacked
+the transient operating-point settings of the other testbenches (design note on the startup
+bench's idle operating point).
