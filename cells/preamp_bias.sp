@@ -1,4 +1,4 @@
-.subckt preamp_bias vdd vss in out snk fold gfilt gcfilt g1c g3 nc nd vgf rep ib st
+.subckt preamp_bias vdd vss in out snk fold gfilt gcfilt g1c g3 nc nd vgf rep sense ib st
 * folded-cascode start-up sense
 xm3s st g3 fold fold sg13_lv_pmos w=1u l=2u
 * start-up sense: about 0.3 ua against the 2 ua pull-down, but several ua while the fold node is high
@@ -9,8 +9,8 @@ xmdc in ndc vss vss sg13_lv_nmos w=0.2u l=12u
 * for the boosted sink at ff_hot and no more, since the fold node needs the room at ss_cold
 
 * pmos reference, self-biased cascode
-xm2r refa refc vdd vdd sg13_lv_pmos w=10u l=1u
-xm2cr refc ib refa vdd sg13_lv_pmos w=6.6u l=0.25u ng=2
+xm2r refa refc vdd vdd sg13_lv_pmos w=20u l=2u ng=2
+xm2cr refc ib refa vdd sg13_lv_pmos w=8u l=0.5u
 * 1/250 of xm2 in the same 10 um fingers, since narrow-width effects dominate the ratio
 xrc refc ib vss rppd w=0.5u l=44u
 * 23 kohm: xm2 and xm2r at 0.22 v vsd, out of triode at every corner; more drop starves xm2c at ss_hot
@@ -22,21 +22,23 @@ xrg refc gfilt vdd rppd w=0.5u l=192u
 xrgc ib gcfilt vdd rppd w=0.5u l=19u
 xcgf gfilt vdd cap_cmim w=80u l=80u
 xcgc gcfilt vdd cap_cmim w=80u l=80u
+xcgm vdd gcfilt vdd vdd sg13_lv_pmos w=400u l=10u ng=40
+* pmos in its n-well on vdd, inverted: about 50 pf, a hundred times xm2c's gate-drain capacitance
 * mim to vdd with the bottom plate on vdd, so no substrate capacitance pulls the gates off vdd in
 * a supply step; 10 kohm into 9.6 pf for the cascode, whose noise hardly reaches the drain
 
-* fold reference: a weak-inversion diode (negative tc) and 3.8 kohm (ptat) under a replica of xm3,
-* so fr stays 0.1 v over the 16 fc peak at ff and under the source stack's limit at ss_hot
-xm5 m5a gfilt vdd vdd sg13_lv_pmos w=10u l=1u
+* fold reference: a diode at the input device's density plus a ptat drop, so fr sits at the
+* output's idle level, its 16 fc excursion and xm3's saturation voltage, and gives the rest of
+* the stack to the source
+xm5 m5a gfilt vdd vdd sg13_lv_pmos w=20u l=2u ng=2
 xm5c fr gcfilt m5a vdd sg13_lv_pmos w=6.6u l=0.25u
-xm3r g3r g3r fr fr sg13_lv_pmos w=8u l=0.25u
-xdg3 g3d g3d vss vss sg13_lv_nmos w=100u l=1u ng=10
-xrg3 g3r g3d vdd rppd w=0.5u l=7.4u
+xrg3 fr g3d vss rppd w=0.5u l=51.9u
+xdg3 g3d g3d vss vss sg13_lv_nmos w=7u l=0.5u
 xcfr fr vss cap_cmim w=58u l=58u
 * 5 pf: keeps the reference's noise out of the booster's band
 
 * fold booster: pair against fr, 20 ua a side, follower into the folded cascode's gate
-xm12 m12a gfilt vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+xm12 m12a gfilt vdd vdd sg13_lv_pmos w=40u l=2u ng=4
 xm12c bo gcfilt m12a vdd sg13_lv_pmos w=13.2u l=0.25u ng=2
 xb3 bo fold sb vss sg13_lv_nmos w=20u l=1u ng=2
 xb3r vdd fr sb vss sg13_lv_nmos w=20u l=1u ng=2
@@ -50,9 +52,9 @@ xb3s g3 nc vss vss sg13_lv_nmos w=80u l=2u ng=8
 * 40 ua keeps the follower's pole at g3 near 150 mhz
 
 * pmos mirror outputs
-xm6 m6a gfilt vdd vdd sg13_lv_pmos w=10u l=1u
+xm6 m6a gfilt vdd vdd sg13_lv_pmos w=20u l=2u ng=2
 xm6c ndr gcfilt m6a vdd sg13_lv_pmos w=6.6u l=0.25u
-xm7 m7a gfilt vdd vdd sg13_lv_pmos w=10u l=1u
+xm7 m7a gfilt vdd vdd sg13_lv_pmos w=20u l=2u ng=2
 xm7c rep gcfilt m7a vdd sg13_lv_pmos w=6.6u l=0.25u
 xm8 vgf gfilt vdd vdd sg13_lv_pmos w=2.4u l=6u ng=12
 * twelve 40 na fingers for the four replica units
@@ -60,8 +62,12 @@ xm8b ndc gfilt vdd vdd sg13_lv_pmos w=0.2u l=6u
 xmdcd ndc ndc vss vss sg13_lv_nmos w=0.2u l=6u
 * one finger of xm8 mirrored into xmdc: the level shift is a fixed share of the replica's vov
 
+* replica diode's standing current
+xm13 m13a gfilt vdd vdd sg13_lv_pmos w=120u l=2u ng=12
+xm13c sense gcfilt m13a vdd sg13_lv_pmos w=40u l=0.25u ng=6
+
 * input cascode gate
-xm9 m9a refc vdd vdd sg13_lv_pmos w=100u l=1u ng=10
+xm9 m9a refc vdd vdd sg13_lv_pmos w=200u l=2u ng=20
 xm9c g1cr ib m9a vdd sg13_lv_pmos w=66u l=0.25u ng=10
 * unfiltered: the input cascode must be on before the filtered source is, or the start-up
 * switch charges the input far past its operating point while the input device cannot pull
@@ -86,22 +92,22 @@ xcn4 nc vss cap_cmim w=73u l=73u
 xcn4c ndr vss cap_cmim w=36u l=36u
 
 * sink booster
-xm11 m11a gfilt vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+xm11 m11a gfilt vdd vdd sg13_lv_pmos w=40u l=2u ng=4
 xm11c nd gcfilt m11a vdd sg13_lv_pmos w=13.2u l=0.25u ng=2
 xb4 nd snk vss vss sg13_lv_nmos w=30u l=1u
 * weak inversion at 20 ua: snk sits at its vgs, 0.19 v at tt and 0.13 to 0.25 v over the corners,
 * which tracks the output's baseline; xm4c's gate carries the only pole, near 100 mhz
 
 * start-up
-xm2s ps gfilt vdd vdd sg13_lv_pmos w=10u l=1u
+xm2s ps gfilt vdd vdd sg13_lv_pmos w=20u l=2u ng=2
 xm2sc p gcfilt ps vdd sg13_lv_pmos w=3.3u l=0.25u
 * one finger of xm2 with its cascode: 10 ua once both filtered gates have settled
 xmp pc ns vss vss sg13_lv_nmos w=15u l=2u ng=15
 xmpc p g1cr pc vss sg13_lv_nmos w=10u l=0.5u
 * 15 of the 20 fingers of xmns, 7.5 ua: p stays low until the filtered source reaches 75 %;
 * cascoded, because the nmos early voltage of about 2 v would move that threshold by 10 %
-xmpus pus refc vdd vdd sg13_lv_pmos w=10u l=1u
-xm10 m10a refc vdd vdd sg13_lv_pmos w=10u l=1u
+xmpus pus refc vdd vdd sg13_lv_pmos w=20u l=2u ng=2
+xm10 m10a refc vdd vdd sg13_lv_pmos w=20u l=2u ng=2
 xm10c ns ib m10a vdd sg13_lv_pmos w=3.3u l=0.25u
 xmns ns ns vss vss sg13_lv_nmos w=20u l=2u ng=20
 * unfiltered copy of the nmos reference for the start-up comparators, which must work while the
@@ -122,6 +128,10 @@ xswgc gcfilt stb ib vdd sg13_lv_pmos w=4u l=0.13u
 * the filter switches are pmos, because the gates they short sit near vdd while the
 * reference starts
 
+* output load
+xcout out vss cap_cmim w=34.6u l=34.6u
+* 1.8 pf: with cf at 200 ff the loop's crossover at a 1 pf strip stays where it was
+
 * wire loads to the core's ports
 cwire_fold fold vss 5f
 cwire_g1c g1c vss 10f
@@ -131,6 +141,7 @@ cwire_nd nd vss 5f
 cwire_snk snk vss 5f
 cwire_vgf vgf vss 5f
 cwire_rep rep vss 5f
+cwire_sense sense vss 5f
 cwire_gfilt gfilt vdd 10f
 cwire_gcfilt gcfilt vdd 10f
 * the source gates run over a vdd strap, so their wire follows the supply

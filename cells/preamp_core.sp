@@ -1,4 +1,4 @@
-.subckt preamp_core vdd vss in gate out pz snk fold gfilt gcfilt g1c g3 nc nd vgf rep
+.subckt preamp_core vdd vss in gate out pz snk fold gfilt gcfilt g1c g3 nc nd vgf rep sense
 
 * input device
 xm1 src1 gate vss vss sg13_lv_nmos w=1400u l=0.5u ng=140
@@ -7,10 +7,19 @@ xm1c fold g1c src1 vss sg13_lv_nmos w=1000u l=1u ng=100
 * gm/id 17 at l=1u (table): 2 ua/um, gain 23 at 0.3 v; sets the fold node's resistance under the boost
 
 * input-branch source and its cascode
-xm2 src gfilt vdd vdd sg13_lv_pmos w=2500u l=1u ng=250
-* gm/id 10 at l=1u (table): 1 ua/um, saturated at 0.22 v vsd; in triode its noise and gds both tripled
-xm2c fold gcfilt src vdd sg13_lv_pmos w=1660u l=0.25u ng=166
-* gm/id 14 at l=0.25u (table): 1.5 ua/um, vsd sat 0.17 v at ss_hot, where the stack has 0.4 v
+xm2 src gfilt vdd vdd sg13_lv_pmos w=5000u l=2u ng=500
+* gm/id 9.5 at l=2u and 0.5 ua/um: 0.4 ms of output conductance at 0.28 v vsd at ss_hot, against
+* 0.65 ms for 2500u/1u; the larger gate also quarters its 1/f noise
+xm2c fold gcfilt src vdd sg13_lv_pmos w=2000u l=0.5u ng=200
+* gm/id 11 at l=0.5u: gm/gds 30 at 0.25 v vsd at ss_hot, the most the stack leaves it
+
+* fold-charge replica: a dummy of xm2c's fingers senses dvdd/dt into a diode, and its mirror
+* takes the same charge out of fold
+xm2d sense vdd vdd vdd sg13_lv_pmos w=2000u l=0.5u ng=200
+* off, gate and source on vdd: the same overlap and drain junction that xm2c puts on fold
+xmrd sense sense vss vss sg13_lv_nmos w=10u l=1u ng=2
+xmrm fold sense vss vss sg13_lv_nmos w=10u l=1u ng=2
+* 60 ua standing, three times the 20 ua that 1 pf senses at 20 mv/ns
 
 * folded cascode in its own n-well
 xm3 out g3 fold fold sg13_lv_pmos w=400u l=0.25u ng=40
@@ -22,15 +31,15 @@ xm4c out nd snk vss sg13_lv_nmos w=400u l=0.5u ng=40
 * gm/id 19 at l=0.5u (table): 1.25 ua/um, gain 17 boosted about 30x, so a0 cf/ctot stays above 50
 
 * feedback and pole-zero network
-xcf out in cap_cmim w=8.11u l=8.11u
-* 100 ff: 16 fc gives 160 mv
+xcf out in cap_cmim w=11.49u l=11.49u
+* 200 ff: 16 fc gives 80 mv, which leaves the source stack its room at 1.08 v
 xrf out vgf in vss sg13_lv_nmos w=0.15u l=40u
 * linear-region unit: about 2.6 mohm at half its replica current
-xcpz1 out pz cap_cmim w=8.11u l=8.11u
-xcpz2 out pz cap_cmim w=8.11u l=8.11u
-xcpz3 out pz cap_cmim w=8.11u l=8.11u
-xcpz4 out pz cap_cmim w=8.11u l=8.11u
-xcpz5 out pz cap_cmim w=8.11u l=8.11u
+xcpz1 out pz cap_cmim w=11.49u l=11.49u
+xcpz2 out pz cap_cmim w=11.49u l=11.49u
+xcpz3 out pz cap_cmim w=11.49u l=11.49u
+xcpz4 out pz cap_cmim w=11.49u l=11.49u
+xcpz5 out pz cap_cmim w=11.49u l=11.49u
 xrpz1 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
 xrpz2 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
 xrpz3 out vgf pz vss sg13_lv_nmos w=0.15u l=40u
