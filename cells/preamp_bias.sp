@@ -9,33 +9,45 @@ xmdc in ndc vss vss sg13_lv_nmos w=0.2u l=12u
 * for the boosted sink at ff_hot and no more, since the fold node needs the room at ss_cold
 
 * pmos reference, self-biased cascode
-xm2r refa refc vdd vdd sg13_lv_pmos w=20u l=2u ng=2
+xm2r refa refc vdd vdd sg13_lv_pmos w=24u l=2u ng=2
 xm2cr refc ib refa vdd sg13_lv_pmos w=8u l=0.5u
-* 1/250 of xm2 in the same 10 um fingers, since narrow-width effects dominate the ratio
-xrc refc ib vss rppd w=0.5u l=44u
-* 23 kohm: xm2 and xm2r at 0.22 v vsd, out of triode at every corner; more drop starves xm2c at ss_hot
+* 12 um fingers against xm2's 10 um: 1/208 of its width at 0.83 of its density, which lowers
+* the source stack's saturation voltages at the cost of 17 % of the branch current
+xrc refc ib vss rppd w=0.5u l=36u
+* 18.7 kohm: xm2 at 0.25 v vsd at ss_hot (0.4 ms of output conductance) and xm2c 80 mv over its
+* saturation voltage there
 
 * gate filters to vdd
-xrg refc gfilt vdd rppd w=0.5u l=192u
-* 100 kohm into the 18 pf gate of xm2: 90 khz holds vsg through a supply step and keeps the
-* 250:1 mirror's noise out of the shaper's band (33 kohm gave 1300 e at tt)
+xrg refc gfilt vdd rppd w=0.5u l=63u
+* 33 kohm into xm2's gate and 9.6 pf of mim: the pole sits under the shaper's band, so the
+* mirror's noise stays out of it
 xrgc ib gcfilt vdd rppd w=0.5u l=19u
 xcgf gfilt vdd cap_cmim w=80u l=80u
 xcgc gcfilt vdd cap_cmim w=80u l=80u
-xcgm vdd gcfilt vdd vdd sg13_lv_pmos w=400u l=10u ng=40
-* pmos in its n-well on vdd, inverted: about 50 pf, a hundred times xm2c's gate-drain capacitance
+xcgm vdd gcfilt vdd vdd sg13_lv_pmos w=1200u l=10u ng=120
+* pmos in its n-well on vdd, inverted: about 150 pf, so gcfilt lags a supply edge by 1 %
 * mim to vdd with the bottom plate on vdd, so no substrate capacitance pulls the gates off vdd in
 * a supply step; 10 kohm into 9.6 pf for the cascode, whose noise hardly reaches the drain
 
-* fold reference: a diode at the input device's density plus a ptat drop, so fr sits at the
-* output's idle level, its 16 fc excursion and xm3's saturation voltage, and gives the rest of
-* the stack to the source
+* fold reference
+* two legs weighted 2:1 into fr: a diode at the input device's density with a ptat drop falls
+* short at the cold corners, two stacked weak-inversion diodes with a drop fall short at ff_hot,
+* and their weighted mean follows the output's 16 fc peak plus xm3's saturation voltage within
+* about 20 mv at every corner
 xm5 m5a gfilt vdd vdd sg13_lv_pmos w=20u l=2u ng=2
-xm5c fr gcfilt m5a vdd sg13_lv_pmos w=6.6u l=0.25u
-xrg3 fr g3d vss rppd w=0.5u l=51.9u
+xm5c fa gcfilt m5a vdd sg13_lv_pmos w=6.6u l=0.25u
+xrg3 fa g3d vss rppd w=0.5u l=55.5u
 xdg3 g3d g3d vss vss sg13_lv_nmos w=7u l=0.5u
-xcfr fr vss cap_cmim w=58u l=58u
-* 5 pf: keeps the reference's noise out of the booster's band
+xm5b m5b gfilt vdd vdd sg13_lv_pmos w=20u l=2u ng=2
+xm5bc fb gcfilt m5b vdd sg13_lv_pmos w=6.6u l=0.25u
+xrg3b fb g3e vss rppd w=0.5u l=42u
+xdg3c g3e g3e g3m vss sg13_lv_nmos w=100u l=0.5u ng=10
+xdg3d g3m g3m vss vss sg13_lv_nmos w=100u l=0.5u ng=10
+xrfa fa fr vss rppd w=0.5u l=115u
+xrfb fb fr vss rppd w=0.5u l=230u
+* 60 and 120 kohm: a third of a microampere between the legs
+xcfr fr vss cap_cmim w=82u l=82u
+* 10 pf with 40 kohm: 400 khz keeps the legs' resistor noise out of the booster's band
 
 * fold booster: pair against fr, 20 ua a side, follower into the folded cascode's gate
 xm12 m12a gfilt vdd vdd sg13_lv_pmos w=40u l=2u ng=4
@@ -82,8 +94,8 @@ xcg1c vss g1c vss vss sg13_lv_nmos w=200u l=10u ng=20
 
 * nmos reference, self-biased cascode
 xm4r na nc vss vss sg13_lv_nmos w=20u l=2u ng=2
-xm4cr nc ndr na vss sg13_lv_nmos w=10u l=0.5u
-* 1/50 of xm4 and xm4c
+xm4cr nc ndr na vss sg13_lv_nmos w=20u l=0.5u ng=2
+* 1/50 of xm4 and 1/40 of xm4c
 xrn ndr nc vss rppd w=0.5u l=44u
 * 23 kohm: 0.17 v on xm4, which leaves the cascode saturated at the ff_hot baseline
 xcn4 nc vss cap_cmim w=73u l=73u
@@ -94,9 +106,9 @@ xcn4c ndr vss cap_cmim w=36u l=36u
 * sink booster
 xm11 m11a gfilt vdd vdd sg13_lv_pmos w=40u l=2u ng=4
 xm11c nd gcfilt m11a vdd sg13_lv_pmos w=13.2u l=0.25u ng=2
-xb4 nd snk vss vss sg13_lv_nmos w=30u l=1u
-* weak inversion at 20 ua: snk sits at its vgs, 0.19 v at tt and 0.13 to 0.25 v over the corners,
-* which tracks the output's baseline; xm4c's gate carries the only pole, near 100 mhz
+xb4 nd snk vss vss sg13_lv_nmos w=40u l=1u ng=2
+* weak inversion at 20 ua: snk sits at its vgs, which leaves xm4 and xm4c about equal room at tt
+* and ss_hot; xm4c's gate carries the only pole, near 100 mhz
 
 * start-up
 xm2s ps gfilt vdd vdd sg13_lv_pmos w=20u l=2u ng=2

@@ -10,25 +10,26 @@ xm1c fold g1c src1 vss sg13_lv_nmos w=1000u l=1u ng=100
 xm2 src gfilt vdd vdd sg13_lv_pmos w=5000u l=2u ng=500
 * gm/id 9.5 at l=2u and 0.5 ua/um: 0.4 ms of output conductance at 0.28 v vsd at ss_hot, against
 * 0.65 ms for 2500u/1u; the larger gate also quarters its 1/f noise
-xm2c fold gcfilt src vdd sg13_lv_pmos w=2000u l=0.5u ng=200
-* gm/id 11 at l=0.5u: gm/gds 30 at 0.25 v vsd at ss_hot, the most the stack leaves it
+xm2c fold gcfilt src vdd sg13_lv_pmos w=3000u l=0.5u ng=300
+* gm/id 12 at l=0.5u and 0.77 ua/um: vdss 0.16 v at ss_hot, gm/gds 40 with 80 mv over it
 
 * fold-charge replica: a dummy of xm2c's fingers senses dvdd/dt into a diode, and its mirror
 * takes the same charge out of fold
-xm2d sense vdd vdd vdd sg13_lv_pmos w=2000u l=0.5u ng=200
+xm2d sense vdd vdd vdd sg13_lv_pmos w=3000u l=0.5u ng=300
 * off, gate and source on vdd: the same overlap and drain junction that xm2c puts on fold
 xmrd sense sense vss vss sg13_lv_nmos w=10u l=1u ng=2
 xmrm fold sense vss vss sg13_lv_nmos w=10u l=1u ng=2
 * 60 ua standing, three times the 20 ua that 1 pf senses at 20 mv/ns
 
 * folded cascode in its own n-well
-xm3 out g3 fold fold sg13_lv_pmos w=400u l=0.25u ng=40
-* gm/id 16 at l=0.25u (table): 1.25 ua/um, gm 7.9 ms; short l keeps the fold pole 3x over the 1 pf crossover;
+xm3 out g3 fold fold sg13_lv_pmos w=600u l=0.25u ng=60
+* gm/id 17 at l=0.25u: 0.77 ua/um, vdss 0.15 v at ss_hot; short l keeps the fold pole 3x over the 1 pf crossover;
 * its gate is driven by the fold booster in the periphery
 xm4 snk nc vss vss sg13_lv_nmos w=1000u l=2u ng=100
 * gm/id 18 at l=2u (table): 0.5 ua/um; snk is held by the sink booster at 0.13 to 0.25 v
-xm4c out nd snk vss sg13_lv_nmos w=400u l=0.5u ng=40
-* gm/id 19 at l=0.5u (table): 1.25 ua/um, gain 17 boosted about 30x, so a0 cf/ctot stays above 50
+xm4c out nd snk vss sg13_lv_nmos w=800u l=0.5u ng=80
+* gm/id 20 at l=0.5u: 0.6 ua/um, the lowest vdss the output's baseline leaves room for;
+* gain 17 boosted about 30x, so a0 cf/ctot stays above 50
 
 * feedback and pole-zero network
 xcf out in cap_cmim w=11.49u l=11.49u
