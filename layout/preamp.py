@@ -26,6 +26,7 @@ TRUNK_PITCH = 1.4
 TRUNK_WIDTH = 0.6
 ROW_GAP = 0.6
 TAP = 0.78
+DUMMY_GAP = 0.42
 
 
 # netlist
@@ -112,27 +113,46 @@ class Drawing:
         self.points.setdefault(net, []).append((x, y, level))
 
 
-def mos(kit, draw, kind, x0, y0, width, length, fingers, nets, dummies=0):
-    """One row of fingers; nets = (gate, source, drain); dummies at each end tie to the source."""
-    total = fingers + 2 * dummies
-    cell = kit.cell(kind, w=width * total, l=length, ng=total)
-    draw.cell.add(gdstk.Reference(cell, (x0, y0)))
-    strips = [(x0 + (a + c) / 2) for a, b, c, d in kit.geometry(cell, METAL[1])]
-    polys = [(x0 + a, x0 + c) for a, b, c, d in kit.geometry(cell, GATPOLY)]
-    gate, source, drain = nets
+def row(kit, kind, width, length, source, strips, dummies):
+    """The PCells of one row as (cell, offset, net of each strip, indices of its dummy gates)."""
+    fingers = len(strips) - 1
+    if not dummies or strips[0] == strips[-1] == source:
+        total = fingers + 2 * dummies
+        ends = [source] * dummies
+        spare = set(range(dummies)) | set(range(total - dummies, total))
+        return [(kit.cell(kind, w=width * total, l=length, ng=total), 0.0, ends + strips + ends, spare)]
+
+    # a row that ends on a drain keeps its dummies on their own active, so they stay shorted
+    spare = kit.cell(kind, w=width * dummies, l=length, ng=dummies)
+    main = kit.cell(kind, w=width * fingers, l=length, ng=fingers)
+    step = extent(kit, spare) + DUMMY_GAP
+    ends = [source] * (dummies + 1)
+    return [(spare, 0.0, ends, set(range(dummies))), (main, step, strips, set()),
+            (spare, step + extent(kit, main) + DUMMY_GAP, ends, set(range(dummies)))]
+
+
+def extent(kit, cell):
+    return max(c for a, b, c, d in kit.geometry(cell, ACTIV))
+
+
+def mos(kit, draw, kind, x0, y0, width, length, nets, dummies=0):
+    """One row of fingers; nets = (gate, source, net of each diffusion strip), dummies at each end
+    on the source."""
+    gate, source, strips = nets
+    xs, owners, used, spare = [], [], [], []
+    for cell, offset, row_nets, dummy in row(kit, kind, width, length, source, strips, dummies):
+        draw.cell.add(gdstk.Reference(cell, (x0 + offset, y0)))
+        found = [x0 + offset + (a + c) / 2 for a, b, c, d in kit.geometry(cell, METAL[1])]
+        if len(found) != len(row_nets):
+            sys.exit(f"{len(found)} metal1 strips in {cell.name}, {len(row_nets)} nets")
+        xs += found
+        owners += row_nets
+        for index, (a, b, c, d) in enumerate(kit.geometry(cell, GATPOLY)):
+            (spare if index in dummy else used).append((x0 + offset + a, x0 + offset + c))
     top = y0 + width
 
-    # strips: dummies' outer sides on the source, then source and drain in turn
-    roles = []
-    for index in range(len(strips)):
-        inner = index - dummies
-        if inner < 0 or inner > fingers:
-            roles.append("s")
-        else:
-            roles.append("s" if inner % 2 == 0 else "d")
-
     # sources down to a bar
-    sources = [x for x, role in zip(strips, roles) if role == "s"]
+    sources = [x for x, net in zip(xs, owners) if net == source]
     for x in sources:
         draw.box(METAL[1], x - 0.08, y0 - 0.3, x + 0.08, y0)
     bar = (y0 - 0.62, y0 - 0.3)
@@ -143,17 +163,7 @@ def mos(kit, draw, kind, x0, y0, width, length, fingers, nets, dummies=0):
         draw.via(1, x, sum(bar) / 2)
     draw.connect(source, right, sum(bar) / 2, 2)
 
-    # drains to a bar across the middle
-    drains = [x for x, role in zip(strips, roles) if role == "d"]
-    middle = y0 + width / 2
-    for x in drains:
-        draw.box(METAL[1], x - 0.15, middle - 0.25, x + 0.15, middle + 0.25)
-        draw.via(1, x, middle)
-    draw.box(METAL[2], min(drains) - 0.3, middle - 0.25, max(drains) + 0.3, middle + 0.25)
-    draw.connect(drain, max(drains) + 0.3, middle, 2)
-
     # gates to a strap over the top
-    used = polys[dummies:len(polys) - dummies]
     centres = [(a + b) / 2 for a, b in used]
     draw.box(GATPOLY, min(used[0][0], centres[0] - 0.18), top + 0.10, max(used[-1][1], centres[-1] + 0.18), top + 0.54)
     for x in centres:
@@ -165,8 +175,34 @@ def mos(kit, draw, kind, x0, y0, width, length, fingers, nets, dummies=0):
         draw.via(1, x, top + 0.33)
     draw.connect(gate, centres[-1] + 0.15, top + 0.33, 2)
 
+    # drains to a bar across the middle, one bar a net
+    # a diode's drain strips under the gate strap join it instead, so that no second wire of the
+    # gate's net runs beside the others to the trunks
+    barred = []
+    for x, net in zip(xs, owners):
+        if net == source:
+            continue
+        if net == gate and centres[0] < x < centres[-1]:
+            draw.box(METAL[1], x - 0.08, top - 0.3, x + 0.08, top + 0.3)
+        else:
+            barred.append((x, net))
+    bars = list(dict.fromkeys(net for _, net in barred))
+    if width < 1.2 * len(bars):
+        sys.exit(f"fingers {width:g} um tall cannot carry the drain bars of {' '.join(bars)}")
+    right = max(x for x, _ in barred) + 0.3
+    for index, net in enumerate(bars):
+        # bars of several nets as far apart as the fingers allow
+        spread = index / (len(bars) - 1) - 0.5 if len(bars) > 1 else 0.0
+        middle = y0 + width / 2 + (width - 1.2) * spread
+        own = [x for x, owner in barred if owner == net]
+        for x in own:
+            draw.box(METAL[1], x - 0.15, middle - 0.25, x + 0.15, middle + 0.25)
+            draw.via(1, x, middle)
+        draw.box(METAL[2], min(own) - 0.3, middle - 0.25, right, middle + 0.25)
+        draw.connect(net, right, middle, 2)
+
     # dummy gates down to the source bar
-    for a, b in polys[:dummies] + polys[len(polys) - dummies:]:
+    for a, b in spare:
         x = (a + b) / 2
         draw.box(GATPOLY, a, y0 - 0.70, b, y0)
         draw.box(GATPOLY, x - 0.15, y0 - 0.70, x + 0.15, y0 - 0.22)
@@ -201,29 +237,54 @@ def split(fingers, most):
 
 # blocks
 
-# placement, bottom to top: fingers a row at most, dummy fingers at each end of a row
+# placement, bottom to top: fingers a row at most, dummy fingers at each end of a row; a pair of
+# names shares one row, its fingers in the order ABBA
 GROUPS = [
-    ("ptap1", [("xm4", 30, 0), ("xm4c", 60, 0), ("xmrep", 60, 0), ("xm1", 70, 1), ("xm1c", 80, 0)]),
+    ("ptap1", [("xm4", 30, 0), ("xm4c", 60, 0), ("xmrep", 60, 0), ("xm1", 70, 1), ("xm1c", 80, 0),
+               ("xmrm xmrd", 80, 1)]),
     ("ntap1", [("xm3", 80, 0)]),
-    ("ntap1", [("xm2c", 50, 0), ("xm2", 50, 0)]),
+    ("ntap1", [("xm2c", 50, 0), ("xm2d", 50, 0), ("xm2", 50, 0)]),
 ]
 
 
-def rows_of(device, most):
-    ng = int(device.get("ng", 1))
-    return device["w"] / ng, split(ng, most)
+def plan(devices, entry, most):
+    """Model, finger width, length, (gate, source, body) and the net of every strip of each row."""
+    names = entry.split()
+    first = devices[names[0]]
+    drain, gate, source, body = first["nets"]
+    ng = int(first.get("ng", 1))
+    finger = first["w"] / ng
+    if len(names) == 1:
+        rows = [[drain if index % 2 else source for index in range(count + 1)] for count in split(ng, most)]
+        return first["model"], finger, first["l"], (gate, source, body), rows
+
+    # a matched pair: the first's drain strips at both ends, so that each pair of middle fingers
+    # shares a drain strip and the row reads A BB AA .. B(B) A
+    shape = (first["model"], round(finger, 4), first["l"], ng, gate, source, body)
+    drains = []
+    for name in names:
+        device = devices[name]
+        count = int(device.get("ng", 1))
+        own = (device["model"], round(device["w"] / count, 4), device["l"], count, *device["nets"][1:])
+        if own != shape:
+            sys.exit(f"{entry} share a row only with one finger shape, finger count, gate, source and body")
+        drains.append(device["nets"][0])
+    if len(names) != 2 or 2 * ng > most:
+        sys.exit(f"{entry} must be two devices in one row of at most {most} fingers")
+    strips = [source] * (2 * ng + 1)
+    strips[::2] = [drains[index % 2] for index in range(ng + 1)]
+    return first["model"], finger, first["l"], (gate, source, body), [strips]
 
 
 def column_width(kit, devices):
     widest = 0.0
     for _, placed in GROUPS:
-        for name, most, dummies in placed:
-            device = devices[name]
-            finger, counts = rows_of(device, most)
-            kind = "pmos" if "pmos" in device["model"] else "nmos"
-            for count in set(counts):
-                cell = kit.cell(kind, w=finger * (count + 2 * dummies), l=device["l"], ng=count + 2 * dummies)
-                widest = max(widest, max(c for a, b, c, d in kit.geometry(cell, ACTIV)))
+        for entry, most, dummies in placed:
+            model, finger, length, (_, source, _), rows = plan(devices, entry, most)
+            kind = "pmos" if "pmos" in model else "nmos"
+            for strips in rows:
+                cell, offset, _, _ = row(kit, kind, finger, length, source, strips, dummies)[-1]
+                widest = max(widest, offset + extent(kit, cell))
     return widest
 
 
@@ -232,21 +293,19 @@ def transistors(kit, draw, devices, column, width):
     under and over every row."""
     y = 0.0
     for tie, placed in GROUPS:
-        body = {devices[name]["nets"][3] for name, _, _ in placed}
+        body = {devices[name]["nets"][3] for entry, _, _ in placed for name in entry.split()}
         if len(body) != 1:
             sys.exit(f"one tie net a group, not {' '.join(sorted(body))}")
         body = body.pop()
         well = y
         tap_strip(kit, draw, tie, column - 2.0, y, width + 4.0, body)
         y += TAP
-        for name, most, dummies in placed:
-            device = devices[name]
-            drain, gate, source, _ = device["nets"]
-            kind = "pmos" if "pmos" in device["model"] else "nmos"
-            finger, counts = rows_of(device, most)
-            for count in counts:
+        for entry, most, dummies in placed:
+            model, finger, length, (gate, source, _), rows = plan(devices, entry, most)
+            kind = "pmos" if "pmos" in model else "nmos"
+            for strips in rows:
                 y += 0.62 + ROW_GAP
-                mos(kit, draw, kind, column, y, finger, device["l"], count, (gate, source, drain), dummies)
+                mos(kit, draw, kind, column, y, finger, length, (gate, source, strips), dummies)
                 y += finger + 0.54 + ROW_GAP
                 tap_strip(kit, draw, tie, column - 2.0, y, width + 4.0, body)
                 y += TAP
@@ -410,12 +469,12 @@ def trunks(draw, x0, order):
 # trunk order, left to right; nets not listed follow. The input's trunk sits last, beside the quiet
 # replica, and away from out and pz
 TRUNKS = ["vss", "snk", "nc", "nd", "out", "pz", "vgf", "gate", "src1", "g1c", "fold", "g3",
-          "gcfilt", "src", "gfilt", "vdd", "rep", "in"]
+          "gcfilt", "sense", "src", "gfilt", "vdd", "rep", "in"]
 
 
 def main(output):
     devices = read_devices(ROOT / "cells/preamp_core.sp")
-    placed = {name for _, group in GROUPS for name, _, _ in group}
+    placed = {name for _, group in GROUPS for entry, _, _ in group for name in entry.split()}
     placed |= {name for name in devices if re.match(r"x(rf|rpz|rfr|cf|cpz)\d*$", name)}
     if unplaced := sorted(set(devices) - placed):
         sys.exit(f"no place in the layout for {' '.join(unplaced)}")
