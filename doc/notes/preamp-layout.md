@@ -21,22 +21,55 @@ neighbouring rows.
 | 1 | xmrep, replica diode | 1 |
 | 2 | xm1, input device, one dummy finger at each end of each row | 70 |
 | 2 | xm1c | 50 |
+| 1 | xmrm and xmrd, fold-charge mirror, one dummy at each end | 2 and 2 |
 | 1 | xm3, folded cascode, in its own n-well on the fold node | 40 |
-| 4 | xm2c | 41 and 42 |
-| 5 | xm2, input-branch source, in the vdd n-well | 50 |
+| 4 | xm2c | 50 |
+| 4 | xm2d, fold-charge replica | 50 |
+| 10 | xm2, input-branch source, in the vdd n-well | 50 |
 
 In each row the sources run down to a Metal1 bar, the drains are picked up by a Metal2 bar across
 the middle of the fingers, and a poly strap with a contact on every finger joins the gates over the
 top. Each bar runs on Metal2 to a Metal3 trunk of its net in a channel to the right of the column.
 A P+ substrate tie strip lies under and over every NMOS row, and an N+ well tie strip under and over
 every PMOS row, so no active area is more than about 6 um from a tie. The core measures
-136 by 270 um (36,900 um²).
+198 by 397 um (78,500 um²), and xm2's rows set the column's width.
 
 Rf, the four Rpz units and the four replica units stand upright in one row, with Rf in the middle,
 the Rpz and replica units alternating on either side and a shorted dummy at each end. Substrate ties
-run along both sides of the row, because the units are 40 um long. The six MIM units (Cf in the
-middle of the first row of three) sit above the resistor row. Both blocks reach the trunks on
+run along both sides of the row, because the units are 40 um long. The six MIM units of 200 fF (11.49 um
+squares, Cf in the middle of the first row of three) sit above the resistor row. Both blocks reach the trunks on
 Metal4, so they never meet the Metal2 bars of the column.
+
+## Fold-charge replica
+
+The replica xm2d has xm2c's finger width, length and count and sits in the rows just above xm2c in
+the same n-well, so the overlap, junction and finger coupling that xm2c puts on fold are repeated on
+sense. Its gate strap and source bar go to the vdd trunk.
+
+The mirror pair xmrm and xmrd shares one row in the order ABBA. xmrm's drain strips are the two ends
+of the row and xmrd's is the middle one, each with a source strip on vss between. Because the row ends
+on drain strips, its two dummy fingers stand on their own active 0.42 um away, with gate, source and
+drain on vss, so that they stay shorted and drop out of the LVS. xmrd's drain strip rises into the
+gate strap in Metal1, so sense reaches its trunk through the strap alone. The script takes a pair
+only with equal finger shape, count, gate, source and body, in one row.
+
+The replica cancels the fold charge by the ratio of the capacitances that tie fold and sense to vdd
+and the nodes that follow it (src, gcfilt). Magic's wiring capacitance, which holds the PCells'
+finger-to-finger coupling, is as follows (devices' overlap and junction capacitances come from the
+models, on equal junction areas for xm2c and xm2d):
+
+| net | to vdd, src and gcfilt | in all |
+|---|---|---|
+| fold | 196.6 fF (108.8 to src, 55.5 to gcfilt, 32.3 to vdd) | 378.8 fF |
+| sense | 200.0 fF (192.8 to vdd, 5.2 to src, 2.0 to gcfilt) | 228.6 fF |
+| fold over sense | 0.98 | 1.66 |
+
+The rest of fold's wiring goes to g1c (40.6 fF), out (40.2 fF), src1 (34.1 fF), g3 (32.9 fF) and vss
+(30.6 fF), and 3.6 fF joins fold to sense directly. xmrm's drain junction on fold (3.4 pm² in its two end
+strips) is larger than xmrd's on sense (1.9 pm²). These figures come from
+`make layout rules extract` at commit c3063d1, read from build/extracted/preamp_core.merged.spice.
+
+## Input coupling
 
 Any capacitance from the input to out or pz adds to Cf. The input's bars therefore lie outermost,
 beside the replica's, and reach only as far as Rf and Cf, the MIM bars are 3 um apart, and the
@@ -49,8 +82,8 @@ Every port is labelled on its Metal3 trunk.
 ## Checks
 
 The kit's DRC deck (run by signoff on one thread) finds no error and the LVS matches. The dummy
-fingers of xm1 and the two dummy units have gate, source and drain on vss and drop out of the
-comparison. layout/rules.py measures the latch-up tie distance (LU.b, 20 um) and the wide-metal
+fingers of xm1 and of the mirror pair and the two dummy units have gate, source and drain on vss and
+drop out of the comparison. layout/rules.py measures the latch-up tie distance (LU.b, 20 um) and the wide-metal
 spacing rules of the kit's deck, with the kit's widths and parallel runs:
 
 | layer | space | beside lines wider than | over a parallel run above |
@@ -76,8 +109,11 @@ away.
 
 ## Extracted against schematic
 
+The figures in this section were taken at the sizes before the second supply structure (Cf of
+100 fF, xm2 at 2500 um / 1 um, no replica) and have not been repeated since.
+
 The finger-to-finger Metal1 coupling of the PCells is most of the wiring capacitance on the fold
-node, which the schematic does not hold. Magic finds 334 fF on the fold node (135 fF to xm2c's
+node, which the schematic does not hold. Magic found 334 fF on the fold node (135 fF to xm2c's
 source, 40 fF to the input cascode's gate, 37 fF to the output, 33 fF to the input's drain) and
 212 fF on the input's drain (102 fF to vss, 39 fF to the input cascode's gate, 37 fF to the input
 gate). Fewer, wider fingers in xm1c, xm2c and xm3 would lower it.
@@ -89,6 +125,7 @@ gate). Fewer, wider fingers in xm1c, xm2c and xm3 would lower it.
 | ENC | tt | 604.6 e rms | 617.5 e rms |
 | ENC | ss_hot | 668.8 e rms | 680.0 e rms |
 | phase margins, four loops | ff_cold | 61.3 to 97.1 deg | not measured |
+
 At tt the gain falls by 4.1 % and the ENC rises by 2.1 %, so the rise comes from the lower gain and
 not from more noise. The peaking time grows by 1.2 ns.
 
@@ -99,26 +136,31 @@ and the start-up bench 10 minutes against 33 s at tt (7.22 us against 7.21 us), 
 shared by four workers. The start-up bench is allowed 20 minutes. With the present sizes and the
 stability bench that ramps its operating point, the stability bench at ff_cold ran 4.8 minutes on
 the schematic and did not finish within signoff's 30 minutes on the extracted core, so its phase
-margins on the drawn core are not measured. Merging the parallel fingers of the extraction before
-simulation, or more time for that bench, is needed before a whole sign-off run.
+margins on the drawn core were not measured. layout/fingers.py now merges the parallel fingers of
+the extraction (1,343 fingers into 17 devices at the present sizes, 14 of them named after the
+schematic and three sets of dummies), and both configurations simulate the merged netlist.
 
 ## Output step of the core
 
 The row of the core's own configuration is the preamplifier's output step per unit charge at
-10 pF. It stays under the 10 mV/fC of 100 fF alone:
+10 pF, 3.5 to 5.25 mV/fC with Cf at 200 fF. The configuration simulates the merged extraction, as
+the channel's does, because the core bench on Magic's 1,343 fingers ran more than 20 minutes a
+corner without finishing, against 16 s on the merged netlist.
 
 | corner | schematic | extracted core |
 |---|---|---|
-| tt | 8.63 mV/fC | 8.51 mV/fC |
-| ss_cold | 7.89 mV/fC | 7.81 mV/fC |
-| ss_hot | 7.97 mV/fC | 7.89 mV/fC |
-| ff_cold | 9.34 mV/fC | 9.16 mV/fC |
-| ff_hot | 8.99 mV/fC | 8.80 mV/fC |
+| tt | 4.447 mV/fC | 4.425 mV/fC |
+| ss_cold | 4.149 mV/fC | 4.127 mV/fC |
+| ss_hot | 4.176 mV/fC | 4.148 mV/fC |
+| ff_cold | 4.836 mV/fC | 4.812 mV/fC |
+| ff_hot | 4.873 mV/fC | 4.851 mV/fC |
 
-The row is 7 to 10.5 mV/fC. Before the input cascode was lengthened to 1 um and the source cascode
-doubled, the step was 6.4 to 7.6 mV/fC on the schematic (7.10 at tt), and the row stood at 5.5 to
-8.5 mV/fC, which the present core exceeds at three corners. At those sizes, holding vgf with 10 pF in
-a scratch copy raised the figure at tt from 7.10 to 7.98 mV/fC, so part of the loss is charge that
-reaches the output through the gate-channel capacitance of Rf while vgf follows. The rest was not
-split further, and the finite loop gain at 10 pF and the reset's decay during the 20 ns rise are the
-likely parts. The larger loop gain of the present core is consistent with that.
+The extracted column is from `signoff run signoff/preamp.toml` at commit c3063d1 (SIGNOFF PASS, with
+DRC, LVS and the latch-up fault passing), the schematic column from `signoff sim signoff/preamp.toml
+core --schematic` at the same commit. The bench's operating point converged only through ngspice's
+transient fallback, which signoff notes; the step is measured after 5 us of settling.
+
+At the earlier sizes (Cf of 100 fF) the step was 7.8 to 9.3 mV/fC on the extracted core and the row
+stood at 7 to 10.5 mV/fC. Holding vgf with 10 pF in a scratch copy at still earlier sizes raised the
+figure at tt from 7.10 to 7.98 mV/fC, so part of the loss from the ideal is charge that reaches the
+output through the gate-channel capacitance of Rf while vgf follows.
