@@ -69,5 +69,5 @@ doc/layout.png: layout/preamp.py layout/plot.py cells/preamp_core.sp
 .PHONY: extract
 
 extract: layout
-	signoff extract signoff/preamp.toml preamp_core
+	signoff extract signoff/preamp.toml preamp_core -D merged=
 	$(PYTHON) layout/fingers.py build/extracted/preamp_core.spice cells/preamp_core.sp build/extracted/preamp_core.merged.spice
