@@ -67,7 +67,7 @@ models, on equal junction areas for xm2c and xm2d):
 The rest of fold's wiring goes to g1c (40.6 fF), out (40.2 fF), src1 (34.1 fF), g3 (32.9 fF) and vss
 (30.6 fF), and 3.6 fF joins fold to sense directly. xmrm's drain junction on fold (3.4 pm² in its two end
 strips) is larger than xmrd's on sense (1.9 pm²). These figures come from
-`make layout rules extract` at commit c3063d1, read from build/extracted/preamp_core.merged.spice.
+`make layout rules extract` at commit 2678667, read from build/extracted/preamp_core.merged.spice.
 
 ## Input coupling
 
@@ -145,7 +145,10 @@ schematic and three sets of dummies), and both configurations simulate the merge
 The row of the core's own configuration is the preamplifier's output step per unit charge at
 10 pF, 3.5 to 5.25 mV/fC with Cf at 200 fF. The configuration simulates the merged extraction, as
 the channel's does, because the core bench on Magic's 1,343 fingers ran more than 20 minutes a
-corner without finishing, against 16 s on the merged netlist.
+corner without finishing, against 16 s on the merged netlist. With the merged netlist named in the
+configuration, `signoff extract` on it copies that netlist instead of running Magic, so a changed
+drawing would never reach it. The path is therefore a variable of the configuration, which
+`make extract` sets empty.
 
 | corner | schematic | extracted core |
 |---|---|---|
@@ -155,8 +158,8 @@ corner without finishing, against 16 s on the merged netlist.
 | ff_cold | 4.836 mV/fC | 4.812 mV/fC |
 | ff_hot | 4.873 mV/fC | 4.851 mV/fC |
 
-The extracted column is from `signoff run signoff/preamp.toml` at commit c3063d1 (SIGNOFF PASS, with
-DRC, LVS and the latch-up fault passing), the schematic column from `signoff sim signoff/preamp.toml
+The extracted column is from `make layout rules extract` and `signoff run signoff/preamp.toml` at
+commit 2678667 (SIGNOFF PASS, with DRC, LVS and the latch-up fault passing), the schematic column from `signoff sim signoff/preamp.toml
 core --schematic` at the same commit. The bench's operating point converged only through ngspice's
 transient fallback, which signoff notes; the step is measured after 5 us of settling.
 
