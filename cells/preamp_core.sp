@@ -17,9 +17,11 @@ xm2c fold gcfilt src vdd sg13_lv_pmos w=3000u l=0.5u ng=300
 * takes the same charge out of fold
 xm2d sense vdd vdd vdd sg13_lv_pmos w=3000u l=0.5u ng=300
 * off, gate and source on vdd: the same overlap and drain junction that xm2c puts on fold
-xmrd sense sense vss vss sg13_lv_nmos w=10u l=1u ng=2
-xmrm fold sense vss vss sg13_lv_nmos w=10u l=1u ng=2
-* 60 ua standing, three times the 20 ua that 1 pf senses at 20 mv/ns
+xmrd sense sense vss vss sg13_lv_nmos w=40u l=0.5u ng=4
+xmrm fold sense vss vss sg13_lv_nmos w=40u l=0.5u ng=4
+* 120 ua standing, four times the 30 ua that the replica senses at 20 mv/ns; at 3 ua/um the
+* diode's 1.6 ms sets a time constant near 1 ns with the sense capacitance, so the charge leaves
+* fold within the edge instead of reaching the output first
 
 * folded cascode in its own n-well
 xm3 out g3 fold fold sg13_lv_pmos w=600u l=0.25u ng=60
