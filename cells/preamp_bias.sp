@@ -4,9 +4,9 @@ xm3s st g3 fold fold sg13_lv_pmos w=1u l=2u
 * start-up sense: about 0.3 ua against the 2 ua pull-down, but several ua while the fold node is high
 
 * rf level shift
-xmdc in ndc vss vss sg13_lv_nmos w=0.2u l=12u
-* a sixth of a unit's replica current through rf: the output sits about 50 mv over the input, enough
-* for the boosted sink at ff_hot and no more, since the fold node needs the room at ss_cold
+xmdc in ndc vss vss sg13_lv_nmos w=0.2u l=7u
+* about a third of a unit's replica current through rf: the output sits about 80 mv over the
+* input, which the sink and its cascode need at ff_hot; the fold reference rises with it
 
 * pmos reference, self-biased cascode
 xm2r refa refc vdd vdd sg13_lv_pmos w=24u l=2u ng=2
@@ -36,11 +36,11 @@ xcgm vdd gcfilt vdd vdd sg13_lv_pmos w=1200u l=10u ng=120
 * about 20 mv at every corner
 xm5 m5a gfilt vdd vdd sg13_lv_pmos w=20u l=2u ng=2
 xm5c fa gcfilt m5a vdd sg13_lv_pmos w=6.6u l=0.25u
-xrg3 fa g3d vss rppd w=0.5u l=55.5u
+xrg3 fa g3d vss rppd w=0.5u l=66.5u
 xdg3 g3d g3d vss vss sg13_lv_nmos w=7u l=0.5u
 xm5b m5b gfilt vdd vdd sg13_lv_pmos w=20u l=2u ng=2
 xm5bc fb gcfilt m5b vdd sg13_lv_pmos w=6.6u l=0.25u
-xrg3b fb g3e vss rppd w=0.5u l=42u
+xrg3b fb g3e vss rppd w=0.5u l=50.5u
 xdg3c g3e g3e g3m vss sg13_lv_nmos w=100u l=0.5u ng=10
 xdg3d g3m g3m vss vss sg13_lv_nmos w=100u l=0.5u ng=10
 xrfa fa fr vss rppd w=0.5u l=115u
@@ -107,9 +107,9 @@ xcn4c ndr vss cap_cmim w=36u l=36u
 * sink booster
 xm11 m11a gfilt vdd vdd sg13_lv_pmos w=40u l=2u ng=4
 xm11c nd gcfilt m11a vdd sg13_lv_pmos w=13.2u l=0.25u ng=2
-xb4 nd snk vss vss sg13_lv_nmos w=40u l=1u ng=2
-* weak inversion at 20 ua: snk sits at its vgs, which leaves xm4 and xm4c about equal room at tt
-* and ss_hot; xm4c's gate carries the only pole, near 100 mhz
+xb4 nd snk vss vss sg13_lv_nmos w=32u l=1u ng=2
+* weak inversion at 20 ua: snk sits at its vgs, which leaves xm4 and xm4c each about 5 mv over
+* its saturation voltage at ff_hot, the tightest corner; xm4c's gate carries the only pole, near 100 mhz
 
 * start-up
 xm2s ps gfilt vdd vdd sg13_lv_pmos w=20u l=2u ng=2
