@@ -84,10 +84,10 @@ def level_margins(folder):
     The windows are named after the bench's margin_* vectors, in the sorted order in which the
     bench prints their margins.
     """
-    figures = post.levels(folder)
+    figures = [figure for figure in post.levels(folder) if figure[0] == "margin_mv"]
     vectors = measure.read_wrdata(Path(folder) / "levels.txt")
     names = sorted(key for key in vectors if key.startswith("margin_"))
-    if len(names) != len(figures) or any(name != "margin_mv" for name, _ in figures):
+    if len(names) != len(figures):
         raise MeasureError(f"{len(figures)} figures for the {len(names)} windows of levels.txt")
     return [(window.removeprefix("margin_"), value) for window, (_, value) in zip(names, figures)]
 

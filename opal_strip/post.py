@@ -36,6 +36,10 @@ READY_BAND_V = 1e-3
 # the feedback zero of rf cf, so their product is A0 cf / ctot
 MIDBAND_GAIN_AT = 1e3
 MIDBAND_FEEDBACK_AT = 10e6
+# the source cascode's gm/gds, vds and vdss, and the source's output conductance, with their scales
+LEVELS_AT_IDLE = [("cascode_gain", "cascode_gain", 1), ("cascode_vds", "cascode_vds_mv", 1e3),
+                  ("vdss_source_cascode", "cascode_vdss_mv", 1e3),
+                  ("source_gds", "source_gds_ms", 1e3)]
 
 
 def _records(path, form, width):
@@ -359,16 +363,30 @@ def startup(folder):
     return figures
 
 
+def operating_point(vectors, key, before):
+    """A vector's mean over the idle stretch before the first hit."""
+    return measure.baseline(vectors["time"], vectors[key], before)
+
+
 def levels(folder):
     vectors = measure.read_wrdata(Path(folder) / "levels.txt")
     check_started(vectors, "levels.txt")
+    need(vectors, [key for key, _, _ in LEVELS_AT_IDLE], "levels.txt")
+    # a saturation voltage of the wrong sign would widen its window, so it voids the run
+    for key in sorted(vectors):
+        if key.startswith("vdss_") and float(np.min(vectors[key])) <= 0:
+            raise MeasureError(f"levels.txt: {key} reaches {float(np.min(vectors[key])):g} V,"
+                               " not a positive saturation voltage")
     figures = []
     for key in sorted(vectors):
         if key.startswith("margin_"):
             figures.append(("margin_mv", float(np.min(vectors[key])) * 1e3))
     if not figures:
         raise MeasureError("levels.txt: no margin_* vectors")
-    return figures
+
+    (arrival, _), = read_hits(folder)
+    return figures + [(name, operating_point(vectors, key, arrival) * scale)
+                      for key, name, scale in LEVELS_AT_IDLE]
 
 
 BENCHES = {function.__name__: function for function in

@@ -5,8 +5,15 @@ from opal_strip import mismatch
 from opal_strip.measure import MeasureError
 
 
+# the source cascode's operating point, which the bench prints beside the margins
+OPERATING = {"cascode_gain": 70.0, "cascode_vds": 0.4, "vdss_source_cascode": 0.15,
+             "source_gds": 0.5e-3}
+
+
 def write_levels(folder, columns):
     time = np.linspace(4.5e-6, 5.5e-6, 201)
+    columns = {**columns, **OPERATING}
+    (folder / "hits.txt").write_text("hit 5e-6 16e-15\n")
     names = ["time"] + list(columns)
     rows = np.column_stack([time] + [np.broadcast_to(columns[name], time.shape) for name in columns])
     lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
