@@ -5,18 +5,19 @@ vdrive drive 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xchan.shaper) v(xchan.xpre.st) v(xchan.xpre.fold) v(in) v(vdd)
+save v(xchan.shaper) v(xchan.xpre.st) v(xchan.xpre.fold) v(xchan.xpre.xcore.src) v(in) v(vdd)
 + @n.xchan.xpre.xcore.xm2c.nsg13_lv_pmos[ids] @n.xchan.xpre.xcore.xm4c.nsg13_lv_nmos[ids]
 optran 0 0 0 10n 20u 10u
 tran 0.5n 11u 0 2n
 let shaper = v(xchan.shaper)
 let st_pre = v(xchan.xpre.st)
 let fold = v(xchan.xpre.fold)
+let source = v(xchan.xpre.xcore.src)
 let input = v(in)
 let branch = @n.xchan.xpre.xcore.xm2c.nsg13_lv_pmos[ids]
 let sink = @n.xchan.xpre.xcore.xm4c.nsg13_lv_nmos[ids]
 let supply = v(vdd)
-wrdata tran.txt shaper fold input branch sink supply st_pre
+wrdata tran.txt shaper fold source input branch sink supply st_pre
 echo "hit 5e-6 0" > hits.txt
 echo "hit 8e-6 0" >> hits.txt
 .endc

@@ -244,13 +244,32 @@ def branch_changes(time, branch, supply_voltage, edges, delays):
     return [max(changes[delay], key=abs) for delay in delays]
 
 
+def source_lag(time, source, supply_voltage, edges, delay=EDGE_SETTLE):
+    """How far the source node falls behind the supply delay after the edges, as a share of the step.
+
+    Both moves are taken against their levels just before each edge. A positive share means the
+    node moves less than the supply. Of the edges, the one with the larger lag is returned, sign kept.
+    """
+    lags = []
+    for edge in edges:
+        if edge + delay > time[-1]:
+            raise MeasureError(f"the run ends at {time[-1]:g} s, before {edge + delay:g} s")
+        edge_direction(time, supply_voltage, edge)
+        recent = time >= edge - EDGE_LEVEL_WINDOW
+        moves = [float(np.interp(edge + delay, time, trace))
+                 - measure.baseline(time[recent], trace[recent], edge)
+                 for trace in (supply_voltage, source)]
+        lags.append((moves[0] - moves[1]) / moves[0])
+    return max(lags, key=abs)
+
+
 def supply(folder):
     vectors = tran(folder)
     time = vectors["time"]
     steps = [arrival for arrival, _ in read_hits(folder)]
     traces = [("shaper", "shift_mv", 1e3), ("fold", "fold_mv", 1e3), ("input", "input_uv", 1e6),
               ("branch", "branch_ua", 1e6), ("sink", "sink_ua", 1e6)]
-    need(vectors, [key for key, _, _ in traces] + ["supply"], "tran.txt")
+    need(vectors, [key for key, _, _ in traces] + ["source", "supply"], "tran.txt")
     figures = []
     for key, name, scale in traces:
         base = measure.baseline(time, vectors[key], steps[0])
@@ -258,7 +277,8 @@ def supply(folder):
     changes = branch_changes(time, vectors["branch"], vectors["supply"], steps,
                              [delay for _, delay in BRANCH_DELAYS])
     figures += [(name, change * 1e6) for (name, _), change in zip(BRANCH_DELAYS, changes)]
-    return figures
+    lag = source_lag(time, vectors["source"], vectors["supply"], steps)
+    return figures + [("src_lag_pct", lag * 100)]
 
 
 def idle_mean(vectors, key):

@@ -26,10 +26,18 @@ def supply_edges(time, rising_first=True):
     return 1.2 + (0.02 if rising_first else -0.02) * high
 
 
-def write_run(folder, branch, supply=None, stop=11e-6, hits=(FIRST, SECOND), drop=None):
+def lagging(time, supply=None, share=0.05):
+    """A source node that follows the supply with a share of each step missing."""
+    level = supply(time) if supply else supply_edges(time)
+    return 0.98 + (1 - share) * (level - 1.2)
+
+
+def write_run(folder, branch, supply=None, stop=11e-6, hits=(FIRST, SECOND), drop=None,
+              source=lagging):
     time = np.linspace(0, stop, int(round(stop / 1e-9)) + 1)
     flat = np.full_like(time, 0.45)
-    columns = {"shaper": flat, "fold": flat, "input": flat, "branch": branch(time),
+    columns = {"shaper": flat, "fold": flat, "source": source(time, supply), "input": flat,
+               "branch": branch(time),
                "sink": np.full_like(time, 0.5e-3),
                "supply": supply(time) if supply else supply_edges(time),
                "st_pre": np.zeros_like(time)}
@@ -96,4 +104,28 @@ def test_branch_change_refuses_a_garbled_run(tmp_path):
     lines[5003] = lines[5003].replace("e-03", "e-O3", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError, match="non-numeric"):
+        post.supply(tmp_path)
+
+
+@pytest.mark.parametrize("rising_first", [True, False])
+def test_source_lag_as_a_share_of_the_step(tmp_path, rising_first):
+    def supply(time):
+        return supply_edges(time, rising_first)
+    write_run(tmp_path, branch_of(1.0, 1.0), supply=supply,
+              source=lambda time, _: lagging(time, supply, 0.025))
+    assert dict(post.supply(tmp_path))["src_lag_pct"] == pytest.approx(2.5, rel=1e-6)
+
+
+def test_source_lag_takes_the_larger_edge():
+    time = np.linspace(4e-6, 11e-6, 7001)
+    supply = supply_edges(time)
+    # 20 ns after the falling edge the node has come down by 17 of the 20 mV
+    source = 0.98 + 0.019 * ((time >= FIRST) & (time < SECOND)) + 0.002 * (time >= SECOND)
+    lag = post.source_lag(time, source, supply, [FIRST, SECOND])
+    assert lag == pytest.approx(0.15, rel=1e-6)
+
+
+def test_source_lag_needs_the_source_node(tmp_path):
+    write_run(tmp_path, branch_of(1.0, 1.0), drop="source")
+    with pytest.raises(MeasureError, match="no vector source"):
         post.supply(tmp_path)
