@@ -39,23 +39,24 @@ def test_supply_currents_take_the_largest_change_either_way(tmp_path, first, sec
     sink = 0.4e-3 + bump(time, 5e-6, -second / 4) + bump(time, 8e-6, -first / 4)
     flat = np.full_like(time, 0.45)
     write_columns(tmp_path / "tran.txt", "time", time,
-                  {"shaper": flat + bump(time, 5e-6, 4e-3), "fold": flat, "input": flat,
-                   "branch": branch, "sink": sink, "supply": supply_steps(time),
-                   "st_pre": np.zeros_like(time)})
+                  {"shaper": flat + bump(time, 5e-6, 4e-3), "fold": flat,
+                   "source": supply_steps(time) - 0.2, "input": flat, "branch": branch,
+                   "sink": sink, "supply": supply_steps(time), "st_pre": np.zeros_like(time)})
     (tmp_path / "hits.txt").write_text("hit 5e-6 0\nhit 8e-6 0\n")
     figures = dict(post.supply(tmp_path))
     assert figures["branch_ua"] == pytest.approx(3.0, rel=1e-3)
     assert figures["sink_ua"] == pytest.approx(0.75, rel=1e-3)
     assert figures["shift_mv"] == pytest.approx(4.0, rel=1e-3)
     assert figures["fold_mv"] == pytest.approx(0, abs=1e-9)
+    assert figures["src_lag_pct"] == pytest.approx(0, abs=1e-6)
 
 
 def test_supply_needs_the_branch_currents(tmp_path):
     time = np.linspace(0, 11e-6, 221)
     flat = np.full_like(time, 0.45)
     write_columns(tmp_path / "tran.txt", "time", time,
-                  {"shaper": flat, "fold": flat, "input": flat, "supply": supply_steps(time),
-                   "st_pre": np.zeros_like(time)})
+                  {"shaper": flat, "fold": flat, "source": flat, "input": flat,
+                   "supply": supply_steps(time), "st_pre": np.zeros_like(time)})
     (tmp_path / "hits.txt").write_text("hit 5e-6 0\nhit 8e-6 0\n")
     with pytest.raises(MeasureError, match="no vector branch, sink"):
         post.supply(tmp_path)
