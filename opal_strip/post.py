@@ -32,6 +32,11 @@ SETTLE_STOP = 1e-6
 STARTUP_TOLERANCE = 0.05
 STARTUP_SETTLED = 0.1
 READY_BAND_V = 1e-3
+# the ideal source has ended its ramp once it is this close to its final value
+RAMP_END_V = 1e-6
+# the comparator input's sensitivity to the supply is read on the slow ramp, from this share of the
+# final supply to the end of the ramp
+SENSITIVITY_FROM = 0.95
 # the preamplifier's open-loop gain is read in its flat band and the capacitive divider well above
 # the feedback zero of rf cf, so their product is A0 cf / ctot
 MIDBAND_GAIN_AT = 1e3
@@ -334,6 +339,40 @@ def off_from(vectors, name):
     return latest
 
 
+def ramp_end(time, supply_source):
+    """Time at which the ideal supply source first reaches its final value."""
+    final = supply_source[-1]
+    at_end = np.flatnonzero(np.abs(supply_source - final) <= RAMP_END_V)
+    if at_end.size == 0 or at_end[0] == time.size - 1:
+        raise MeasureError("the supply source is still ramping at the end of the run")
+    return float(time[at_end[0]])
+
+
+def ramp_sensitivity(vectors, name, end):
+    """Slope of the comparator input against the supply over the ramp's last stretch, in V/V.
+
+    The stretch runs from SENSITIVITY_FROM of the final supply to the end of the ramp, and every
+    start-up branch must be off over it.
+    """
+    time, supply_voltage = vectors["time"], vectors["supply"]
+    start = float(time[np.argmax(vectors["supply_source"] >= SENSITIVITY_FROM
+                                 * vectors["supply_source"][-1])])
+    window = (time >= start) & (time <= end)
+    if np.count_nonzero(window) < 3:
+        raise MeasureError(f"{name}: {np.count_nonzero(window)} points on the ramp's last stretch")
+    for key in vectors:
+        if key.startswith("st_"):
+            highest = float(np.max(vectors[key][window]))
+            if highest > START_OFF_V[key]:
+                raise MeasureError(f"{name}: start-up branch {key} reaches {highest:.3f} V on the"
+                                   " ramp's last stretch")
+    rise = supply_voltage[window] - supply_voltage[window].mean()
+    if np.ptp(supply_voltage[window]) <= 0:
+        raise MeasureError(f"{name}: the supply does not rise on the ramp's last stretch")
+    output = vectors["out"][window] - vectors["out"][window].mean()
+    return float(np.dot(rise, output) / np.dot(rise, rise))
+
+
 def startup(folder):
     # a channel whose run from the operating point still has a start-up branch on has no operating
     # state to settle to, so each ramp gets its lower bound and the row fails rather than voids
@@ -349,10 +388,11 @@ def startup(folder):
     figures = []
     for name in ["ramp_fast.txt", "ramp_slow.txt"]:
         ramp = measure.read_wrdata(Path(folder) / name)
-        need(ramp, ["supply", "supply_current", "out"], name)
+        need(ramp, ["supply_source", "supply", "supply_current", "out"], name)
         time, supply_voltage = ramp["time"], ramp["supply"]
         final = supply_voltage[-1]
         reached = time[np.argmax(supply_voltage >= 0.9 * final)]
+        end = ramp_end(time, ramp["supply_source"])
         # a channel that never reaches its idle current with every start-up branch off gets the
         # run's length after 90 % as a lower bound, which fails the row, so no false pass is printed
         try:
@@ -367,7 +407,8 @@ def startup(folder):
         figures.append(("start_us", (settled - reached) * 1e6))
 
         # the comparator input is ready once it stays within READY_BAND_V of its idle level and
-        # every start-up branch has turned off for good, with the same lower bound otherwise
+        # every start-up branch has turned off for good, counted from the end of the ramp, with
+        # the rest of the run as a lower bound otherwise
         try:
             if level is None:
                 raise MeasureError("the run from the operating point never left start-up")
@@ -375,11 +416,18 @@ def startup(folder):
                 raise MeasureError(f"idle comparator input {level:g} V is no level to settle to")
             ready = max(off_from(ramp, name),
                         measure.settle_time(time, ramp["out"], level, READY_BAND_V / abs(level),
-                                            reached))
+                                            end))
         except MeasureError as error:
-            print(f"startup: {error}; printing the run after 90 % as a lower bound", file=sys.stderr)
+            print(f"startup: {error}; printing the run after the ramp as a lower bound",
+                  file=sys.stderr)
             ready = time[-1]
-        figures.append(("ready_us", (max(ready, reached) - reached) * 1e6))
+        figures.append(("ready_us", (max(ready, end) - end) * 1e6))
+
+    # a failed reading prints no sensitivity, since the figure has no row to fail
+    try:
+        figures.append(("ramp_sensitivity_mv_v", ramp_sensitivity(ramp, name, end) * 1e3))
+    except MeasureError as error:
+        print(f"startup: {error}; no sensitivity printed", file=sys.stderr)
     return figures
 
 

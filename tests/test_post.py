@@ -81,7 +81,8 @@ def test_main_exits_nonzero_without_figures(tmp_path, capsys):
 def write_ramp(folder, name, current, branch):
     time = np.linspace(0, 30e-6, 301)
     supply = np.clip(time / 1e-6, 0, 1) * 1.2
-    columns = {"supply": supply, "supply_current": current(time), "out": np.full_like(time, 0.4),
+    columns = {"supply_source": supply, "supply": supply, "supply_current": current(time),
+               "out": np.full_like(time, 0.4),
                "st_pre": branch(time), "st_bias": np.zeros_like(time)}
     names = ["time"] + list(columns)
     rows = np.column_stack([time] + [columns[key] for key in columns])
@@ -105,7 +106,8 @@ def test_startup_branch_left_on_is_no_pass(tmp_path):
     write_ramp(tmp_path, "idle.txt", lambda t: np.full_like(t, idle), np.zeros_like)
     for name in ["ramp_fast.txt", "ramp_slow.txt"]:
         write_ramp(tmp_path, name, lambda t: np.full_like(t, idle), lambda t: np.full_like(t, 0.5))
-    assert all(value > 10 for _, value in post.startup(tmp_path))
+    assert all(value > 10 for name, value in post.startup(tmp_path)
+               if name in ("start_us", "ready_us"))
 
 
 def test_idle_run_stuck_in_start_up_is_no_pass(tmp_path):
@@ -113,4 +115,5 @@ def test_idle_run_stuck_in_start_up_is_no_pass(tmp_path):
     write_ramp(tmp_path, "idle.txt", lambda t: np.full_like(t, idle), lambda t: np.full_like(t, 0.6))
     for name in ["ramp_fast.txt", "ramp_slow.txt"]:
         write_ramp(tmp_path, name, lambda t: np.full_like(t, idle), np.zeros_like)
-    assert all(value > 10 for _, value in post.startup(tmp_path))
+    assert all(value > 10 for name, value in post.startup(tmp_path)
+               if name in ("start_us", "ready_us"))
