@@ -47,7 +47,7 @@ def run_extracted(bench, corner, folder, read):
     """One deck at one corner on the extracted core, and read(folder) of it, as (figures, error)."""
     try:
         kit.run(kit.bench_deck(bench, kit.header(corner), kit.leaf_cells(extracted=True)), folder)
-    except (kit.KitError, subprocess.TimeoutExpired) as error:
+    except kit.KitError as error:
         return None, "crashed: " + failure_reason(error, folder)
     try:
         return read(folder), None
@@ -86,7 +86,7 @@ def simulate(task):
     try:
         kit.run(kit.bench_deck(f"{bench}.sp", kit.header(crossing), kit.leaf_cells(extracted=True)),
                 folder)
-    except (kit.KitError, subprocess.TimeoutExpired) as error:
+    except kit.KitError as error:
         return None, "crashed: " + str(error).strip().splitlines()[0]
     try:
         figures = post.BENCHES[bench](folder)
@@ -117,10 +117,7 @@ def commit():
 
 def failure_reason(error, folder):
     """The first line of a failed run's error, with ngspice's first error line from its log."""
-    if isinstance(error, subprocess.TimeoutExpired):
-        first = f"ngspice ran past its {error.timeout:g} s time-out"
-    else:
-        first = (str(error).strip().splitlines() or [type(error).__name__])[0]
+    first = (str(error).strip().splitlines() or [type(error).__name__])[0]
     folder = Path(folder)
     if folder.is_absolute() and folder.is_relative_to(kit.ROOT):
         first = first.replace(str(folder), str(folder.relative_to(kit.ROOT)))

@@ -106,8 +106,12 @@ def header(corner="tt"):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, timeout=600):
-    """Write deck into folder and run ngspice in batch mode there; return its log."""
+def run(deck, folder):
+    """Write deck into folder and run ngspice in batch mode there; return its log.
+
+    A run is bounded by its deck's simulated time, never by a wall-clock time-out, so a slow
+    corner still gets its figure.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     osdi = kit_root() / "libs.tech/ngspice/osdi"
@@ -118,7 +122,7 @@ def run(deck, folder, timeout=600):
     # benches include their frame through $ROOT, as signoff runs them
     environment = dict(os.environ, ROOT=str(ROOT))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                          text=True, timeout=timeout, env=environment)
+                          text=True, env=environment)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     if done.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):

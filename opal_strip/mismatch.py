@@ -6,7 +6,6 @@ signoff, because signoff samples only the rows that ask for samples, and no row 
 channel, the pulse or the levels bench.
 """
 
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -98,7 +97,7 @@ def simulate(task):
     read = level_margins if bench == "levels" else post.BENCHES[bench]
     try:
         kit.run(kit.bench_deck(f"{bench}.sp", header, kit.leaf_cells(extracted=True)), folder)
-    except (kit.KitError, subprocess.TimeoutExpired) as error:
+    except kit.KitError as error:
         return None, "crashed: " + failure_reason(error, folder)
     try:
         return list(read(folder)), None

@@ -173,7 +173,7 @@ def transistor_point(corner, cdet, time_scale, folder, extracted=True):
         if run_folder.exists():
             shutil.rmtree(run_folder)
         # no time limit, because the extracted core's runs take minutes on a loaded machine
-        kit.run(point_deck(bench, header, cells, cdet, time_scale), run_folder, timeout=None)
+        kit.run(point_deck(bench, header, cells, cdet, time_scale), run_folder)
     return read_point(folder)
 
 

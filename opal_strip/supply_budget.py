@@ -6,7 +6,6 @@ python3 -m opal_strip.supply_budget [FOLDER]   runs the copies on the extracted 
 
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -293,8 +292,8 @@ def simulate(task):
     if folder.exists():
         shutil.rmtree(folder)
     try:
-        kit.run(deck(corner, mechanisms, operating), folder, timeout=None)
-    except (kit.KitError, subprocess.TimeoutExpired) as error:
+        kit.run(deck(corner, mechanisms, operating), folder)
+    except kit.KitError as error:
         return None, None, "crashed: " + failure_reason(error, folder), time.monotonic() - start
     try:
         figures = figures_of(folder)

@@ -160,7 +160,7 @@ def fake_kit(monkeypatch):
     monkeypatch.setattr(kit, "header", lambda corner: f"* {corner}\n")
     monkeypatch.setattr(kit, "leaf_cells", lambda extracted=False: "* leaf cells\n")
 
-    def run(deck, folder, timeout=600):
+    def run(deck, folder):
         folder.mkdir(parents=True)
         runs.append((folder.name, deck))
 

@@ -1,5 +1,4 @@
 import math
-import subprocess
 
 import numpy as np
 import pytest
@@ -226,5 +225,3 @@ def test_failure_reason_takes_ngspice_error_and_a_relative_folder(tmp_path):
     error = kit.KitError(f"ngspice failed in {tmp_path}:\nNote: Transient op started\n")
     assert crossings.failure_reason(error, tmp_path) == (
         f"ngspice failed in {tmp_path}: Error: Transient op failed, timestep too small")
-    timeout = subprocess.TimeoutExpired(["ngspice"], 600)
-    assert crossings.failure_reason(timeout, tmp_path / "none") == "ngspice ran past its 600 s time-out"
