@@ -62,13 +62,34 @@ def test_fold_charges_refuse_a_probe_of_the_wrong_sign():
         supply_budget.fold_charges(time, -probe, branch, supply, [FIRST, SECOND])
 
 
-def write_whole(folder, drop=None, garble=False):
+# the replica's diode stands at 60 uA, and its dummy senses 0.5 pF as a 2 ns pulse after each edge
+STANDING = 60e-6
+SENSED = 0.5e-12 * 0.02 / 2e-9
+
+
+def replica_currents(time, share=0.9):
+    """Sensed current, and the diode's and mirror's currents that take share of the fold charge."""
+    pulses = np.zeros_like(time)
+    for edge in [FIRST, SECOND]:
+        pulses = pulses + ((time >= edge) & (time < edge + 2e-9))
+    rising = np.where(time < SECOND, 1.0, -1.0)
+    sensed = rising * SENSED * pulses
+    diode = STANDING + sensed
+    # the mirror returns share of the 8 fC capacitive pulse of run_vectors
+    mirror = STANDING + rising * share * KICK * pulses
+    return sensed, diode, mirror
+
+
+def write_whole(folder, drop=None, garble=False, share=0.9):
     time, probe, branch, supply = run_vectors()
     flat = np.full_like(time, 0.4)
     tran = {"shaper": flat, "fold": flat, "input": flat, "branch": branch, "sink": flat,
             "supply": supply, "st_pre": np.zeros_like(time)}
+    sensed, diode, mirror = replica_currents(time, share)
     extra = {"budget_supply": supply, "budget_gate": supply - 0.7,
-             "budget_source": supply - 0.2, "budget_output": flat - 0.06, "budget_probe": probe}
+             "budget_source": supply - 0.2, "budget_output": flat - 0.06,
+             "budget_fold": flat + 0.15, "budget_probe": probe, "budget_sensed": sensed,
+             "budget_diode": diode, "budget_mirror": mirror}
     extra.pop(drop, None)
     for name, columns in [("tran.txt", tran), ("budget.txt", extra)]:
         rows = np.column_stack([time] + list(columns.values()))
@@ -82,14 +103,40 @@ def write_whole(folder, drop=None, garble=False):
 
 def test_whole_channel_gives_the_operating_values(tmp_path):
     write_whole(tmp_path)
-    operating, charges = supply_budget.read_whole(tmp_path)
+    operating, charges, _ = supply_budget.read_whole(tmp_path)
     assert operating.gate_drop == pytest.approx(0.7)
     assert operating.source_drop == pytest.approx(0.2)
     assert operating.output == pytest.approx(0.34)
     assert operating.supply == pytest.approx(1.2)
     # 8 fC of capacitive charge on a 20 mV step
     assert operating.fold_capacitance == pytest.approx(0.4e-12, rel=5e-3)
+    assert operating.fold_level == pytest.approx(0.55)
+    assert operating.mirror_current == pytest.approx(STANDING)
 
+
+@pytest.mark.parametrize("share", [0.9, 0.5])
+def test_whole_channel_gives_the_replica_figures(tmp_path, share):
+    write_whole(tmp_path, share=share)
+    _, _, replica = supply_budget.read_whole(tmp_path)
+    assert replica.removed == pytest.approx((share, share), rel=5e-3)
+    assert replica.capacitance == pytest.approx(0.5e-12, rel=5e-3)
+    assert replica.standing == pytest.approx(STANDING)
+    # 0.5 pF senses 10 uA at 20 mV/ns, a sixth of the standing current
+    assert replica.sensed == pytest.approx(10e-6, rel=5e-3)
+
+
+def test_replica_needs_a_standing_current(tmp_path):
+    write_whole(tmp_path)
+    path = tmp_path / "budget.txt"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    column = names.index("budget_diode")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = "0"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(MeasureError, match="diode carries"):
+        supply_budget.read_whole(tmp_path)
 
 @pytest.mark.parametrize("drop, garble, match", [("budget_probe", False, "no vector budget_probe"),
                                                  (None, True, "non-numeric")])
@@ -125,7 +172,25 @@ def test_rewire_refuses_a_missing_node_or_cell():
 
 @pytest.mark.parametrize("key, _, mechanisms", supply_budget.MECHANISMS)
 def test_every_copy_finds_its_names_in_the_cells(key, _, mechanisms):
-    operating = supply_budget.Operating(0.7, 0.2, 0.34, 1.2, 0.8e-12)
+    operating = supply_budget.Operating(0.7, 0.2, 0.34, 1.2, 0.8e-12, 0.55, 60e-6)
     texts = {name: path.read_text() for name, path in supply_budget.CELL_FILES.items()}
     cells, edited = supply_budget.edit(kit.leaf_cells(), texts, mechanisms, operating)
     assert "budget" in cells + "".join(edited.values())
+
+
+def test_no_replica_copy_takes_the_mirror_off_fold():
+    operating = supply_budget.Operating(0.7, 0.2, 0.34, 1.2, 0.8e-12, 0.55, 60e-6)
+    texts = {name: path.read_text() for name, path in supply_budget.CELL_FILES.items()}
+    cells, _ = supply_budget.edit(kit.leaf_cells(), texts, ["replica"], operating)
+    mirror = [line for line in cells.splitlines() if line.lower().startswith("xmrm ")]
+    assert len(mirror) == 1 and mirror[0].split()[1] == "budget_mirror"
+    assert "vbudgetmirror budget_mirror vss 0.55" in cells
+    assert "ibudgetmirror fold vss 6e-05" in cells
+
+
+def test_whole_copy_probes_the_sensing_dummy():
+    texts = {name: path.read_text() for name, path in supply_budget.CELL_FILES.items()}
+    cells, _ = supply_budget.edit(kit.leaf_cells(), texts, [], None)
+    dummy = [line for line in cells.splitlines() if line.lower().startswith("xm2d ")]
+    assert len(dummy) == 1 and dummy[0].split()[1] == "budget_sensed"
+    assert "vbudgetsensed budget_sensed sense 0" in cells
