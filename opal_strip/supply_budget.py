@@ -398,8 +398,10 @@ def write_doc(results, wholes, seconds, extracted=True):
 
     lines = [
         "# Supply-step budget", "",
-        "This file is written by `python3 -m opal_strip.supply_budget` (`make supply-budget`) and"
-        " is not edited by hand. It was generated on commit " + commit() + ".", "",
+        "This file is written by "
+        + ("`python3 -m opal_strip.supply_budget` (`make supply-budget`)" if extracted
+           else "`python3 -m opal_strip.supply_budget --schematic`")
+        + " and is not edited by hand. It was generated on commit " + commit() + ".", "",
         "Each figure is the supply bench's shaper-output shift (shift_mv, against the"
         " specification's 5 mV) on the "
         + ("extracted preamplifier core" if extracted else "preamplifier core's schematic")
