@@ -13,7 +13,7 @@ the idle stretch before the hit.
 The extraction cannot be made on the present cells, because the layout script has no place for
 the replica (xm2d, xmrd, xmrm), so `signoff sim` reports the row as not measured. The figures
 below are from `python3 -m opal_strip.bench levels CORNER FOLDER` on the schematic core, commit
-6e442ad.
+f60fd09.
 
 | Window (mV) | tt | ss_hot |
 |---|---|---|
