@@ -36,3 +36,15 @@ The rerun on the merged design meets the loop gain at every crossing. These stil
 
 The supply step misses at every crossing (18 to 101 mV). The peaking-time misses on worst-case
 passives are new and were not traced here.
+
+## Start-up at ff transistors on worst-case passives, cold
+
+The crossings record stopped ngspice after 600 s of wall-clock time, and the start-up run at
+ff_wcs_cold on the extracted core went past that limit, so the crossing had no start-up figure.
+Runs outside signoff are now bounded by each deck's simulated time alone. With no extraction of
+the present cells, the run was repeated on the schematic core (`python3 -m opal_strip.bench
+startup ff_wcs_cold FOLDER`, commit 2e54927). It took about a minute and gave a start-up time of
+20.8 us and a readiness time of 13.9 us after the 1 us ramp. After the 1 ms ramp the comparator
+input is ready when the ramp ends (sensitivity −6.3 mV/V), but the supply current ends the run
+6.4 % above its idle level (2.237 mA against 2.103 mA), so start_us prints the run after 90 %
+(129.9 us) as a lower bound.

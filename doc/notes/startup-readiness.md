@@ -63,3 +63,24 @@ about 10 minutes at ss_cold and ss_hot together. Smaller capacitors first seemed
 transient operating point at ss_cold, but that was the startup testbench's idle run, which lacked
 the transient operating-point settings of the other testbenches (design note on the startup
 bench's idle operating point).
+
+## Counting from the end of the ramp
+
+The readiness figure now counts from the end of the supply ramp, found as the first point at
+which the ideal source (vdd_source) reaches its final value, and no longer from 90 % of VDD. The
+specification's start_us still counts from 90 %. The bench also prints ramp_sensitivity_mv_v, the
+least-squares slope of the comparator input against VDD over the slow ramp's last 5 % (from 95 %
+of the final supply to the end of the ramp). It is printed only when every start-up branch is off
+over that stretch, because the figure has no row that a missing value would fail.
+
+On the schematic core at tt (`python3 -m opal_strip.bench startup tt FOLDER`, commit 2e54927,
+the extraction being unavailable while the layout lacks the fold-charge replica):
+
+| Figure | 1 us ramp | 1 ms ramp |
+|---|---|---|
+| start_us | 20.2 | 0 |
+| ready_us | 22.0 | 0 |
+
+The sensitivity on the 1 ms ramp is −16.7 mV/V, close to the −18 mV/V found before. The comparator
+input reaches its idle level as the ramp ends, so the slow ramp now meets the readiness row. The
+fast ramp misses both rows by about a factor of two on the present cells, which was not traced here.
