@@ -24,11 +24,11 @@ commit 2e54927 (Supply-step budget, under Input branch and fold charge):
 | shaper shift, ideal fold charge (mV) | 6.03 | 6.57 | 14.75 | 5.33 | 6.11 | |
 
 The replica saves 7.9 to 9.2 mV of shaper shift at every corner, and an ideal removal of the fold
-charge would save 0.2 to 2.0 mV more. It misses its targets in three places. The standing current
+charge would save 0.15 to 2.0 mV more. It misses its targets in three places. The standing current
 is 2.99 times the sensed current at tt against 3, because the diode stands at 54.7 µA where its
 comment gives 60 µA and the dummy senses 0.92 pF where 1 pF was assumed. At ss_cold the standing
 current falls to 35.3 µA, 1.86 times the sensed current, yet the falling edge there still removes
 86.7 %, since 19 µA does not turn the diode off. The falling edge misses at ss_hot (77.7 %) and
 ff_hot (84.9 %) with the standing current at 3.2 and 4.7 times the sensed current, so those misses
 are not the diode running out of current, and their cause was not traced here. The sensing
-capacitance is 78 to 91 % of the fold capacitance that the probe measures.
+capacitance is 81 to 89 % of the fold capacitance that the probe measures.
