@@ -88,11 +88,14 @@ Other targets:
 | `make signoff` | runs the whole sign-off of the channel |
 | `make crossings` | runs start-up, stability, supply, pulse and levels on the extracted core at the crossings of process, passives, supply and temperature and writes doc/crossings.md |
 | `make mismatch` | runs the settling, channel and pulse benches on the extracted core over 16 fixed seeds at tt, ss_hot and ff_cold, and the levels bench at ss_hot and ff_hot, and writes doc/mismatch.md |
-| `make supply-budget` | runs the supply bench at every corner on the whole channel and on copies with one mechanism at a time made ideal, and writes doc/supply_budget.md |
+| `make supply-budget` | runs the supply bench at every corner on the whole channel and on copies with one mechanism at a time made ideal or removed (the fold-charge replica), and writes doc/supply_budget.md; `python3 -m opal_strip.supply_budget --schematic` does the same on the core's schematic |
 | `make linearity-long` | runs 1 to 16 fC in 1 fC steps on the extracted core at every corner and writes doc/linearity.md and doc/linearity.png |
 | `make spectra` | runs the noise from 1 Hz to 10 GHz on the extracted core at every corner and writes doc/spectra.md and doc/noise_spectrum.png |
 | `make currents` | reads the main branch currents at the operating point at every corner on the extracted core and writes doc/currents.md |
 | `make model-record` | fits the noise model at every corner on the extracted core, sets its gain, peaking time, ENC and supply-charge predictions beside transistor points at 2 to 20 pF and two shaper time scales, finds its input-width optimum beside the width sweep's, and writes doc/model.md |
+
+`python3 -m opal_strip.bench BENCH CORNER FOLDER` runs one bench at one corner or crossing outside
+signoff, on the core's schematic unless `--extracted` is given, and prints its figures.
 
 CI runs `bash .ci/run`, which installs the packages, builds the tables, runs the tests, draws,
 checks and extracts the core, and runs `signoff run` on signoff/opal_strip.toml and
