@@ -6,7 +6,6 @@ signoff, because signoff samples only the rows that ask for samples, and no row 
 channel, the pulse or the levels bench.
 """
 
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -84,10 +83,10 @@ def level_margins(folder):
     The windows are named after the bench's margin_* vectors, in the sorted order in which the
     bench prints their margins.
     """
-    figures = post.levels(folder)
+    figures = [figure for figure in post.levels(folder) if figure[0] == "margin_mv"]
     vectors = measure.read_wrdata(Path(folder) / "levels.txt")
     names = sorted(key for key in vectors if key.startswith("margin_"))
-    if len(names) != len(figures) or any(name != "margin_mv" for name, _ in figures):
+    if len(names) != len(figures):
         raise MeasureError(f"{len(figures)} figures for the {len(names)} windows of levels.txt")
     return [(window.removeprefix("margin_"), value) for window, (_, value) in zip(names, figures)]
 
@@ -98,7 +97,7 @@ def simulate(task):
     read = level_margins if bench == "levels" else post.BENCHES[bench]
     try:
         kit.run(kit.bench_deck(f"{bench}.sp", header, kit.leaf_cells(extracted=True)), folder)
-    except (kit.KitError, subprocess.TimeoutExpired) as error:
+    except kit.KitError as error:
         return None, "crashed: " + failure_reason(error, folder)
     try:
         return list(read(folder)), None

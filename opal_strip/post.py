@@ -32,10 +32,19 @@ SETTLE_STOP = 1e-6
 STARTUP_TOLERANCE = 0.05
 STARTUP_SETTLED = 0.1
 READY_BAND_V = 1e-3
+# the ideal source has ended its ramp once it is this close to its final value
+RAMP_END_V = 1e-6
+# the comparator input's sensitivity to the supply is read on the slow ramp, from this share of the
+# final supply to the end of the ramp
+SENSITIVITY_FROM = 0.95
 # the preamplifier's open-loop gain is read in its flat band and the capacitive divider well above
 # the feedback zero of rf cf, so their product is A0 cf / ctot
 MIDBAND_GAIN_AT = 1e3
 MIDBAND_FEEDBACK_AT = 10e6
+# the source cascode's gm/gds, vds and vdss, and the source's output conductance, with their scales
+LEVELS_AT_IDLE = [("cascode_gain", "cascode_gain", 1), ("cascode_vds", "cascode_vds_mv", 1e3),
+                  ("vdss_source_cascode", "cascode_vdss_mv", 1e3),
+                  ("source_gds", "source_gds_ms", 1e3)]
 
 
 def _records(path, form, width):
@@ -240,13 +249,32 @@ def branch_changes(time, branch, supply_voltage, edges, delays):
     return [max(changes[delay], key=abs) for delay in delays]
 
 
+def source_lag(time, source, supply_voltage, edges, delay=EDGE_SETTLE):
+    """How far the source node falls behind the supply delay after the edges, as a share of the step.
+
+    Both moves are taken against their levels just before each edge. A positive share means the
+    node moves less than the supply. Of the edges, the one with the larger lag is returned, sign kept.
+    """
+    lags = []
+    for edge in edges:
+        if edge + delay > time[-1]:
+            raise MeasureError(f"the run ends at {time[-1]:g} s, before {edge + delay:g} s")
+        edge_direction(time, supply_voltage, edge)
+        recent = time >= edge - EDGE_LEVEL_WINDOW
+        moves = [float(np.interp(edge + delay, time, trace))
+                 - measure.baseline(time[recent], trace[recent], edge)
+                 for trace in (supply_voltage, source)]
+        lags.append((moves[0] - moves[1]) / moves[0])
+    return max(lags, key=abs)
+
+
 def supply(folder):
     vectors = tran(folder)
     time = vectors["time"]
     steps = [arrival for arrival, _ in read_hits(folder)]
     traces = [("shaper", "shift_mv", 1e3), ("fold", "fold_mv", 1e3), ("input", "input_uv", 1e6),
               ("branch", "branch_ua", 1e6), ("sink", "sink_ua", 1e6)]
-    need(vectors, [key for key, _, _ in traces] + ["supply"], "tran.txt")
+    need(vectors, [key for key, _, _ in traces] + ["source", "supply"], "tran.txt")
     figures = []
     for key, name, scale in traces:
         base = measure.baseline(time, vectors[key], steps[0])
@@ -254,7 +282,8 @@ def supply(folder):
     changes = branch_changes(time, vectors["branch"], vectors["supply"], steps,
                              [delay for _, delay in BRANCH_DELAYS])
     figures += [(name, change * 1e6) for (name, _), change in zip(BRANCH_DELAYS, changes)]
-    return figures
+    lag = source_lag(time, vectors["source"], vectors["supply"], steps)
+    return figures + [("src_lag_pct", lag * 100)]
 
 
 def idle_mean(vectors, key):
@@ -310,6 +339,40 @@ def off_from(vectors, name):
     return latest
 
 
+def ramp_end(time, supply_source):
+    """Time at which the ideal supply source first reaches its final value."""
+    final = supply_source[-1]
+    at_end = np.flatnonzero(np.abs(supply_source - final) <= RAMP_END_V)
+    if at_end.size == 0 or at_end[0] == time.size - 1:
+        raise MeasureError("the supply source is still ramping at the end of the run")
+    return float(time[at_end[0]])
+
+
+def ramp_sensitivity(vectors, name, end):
+    """Slope of the comparator input against the supply over the ramp's last stretch, in V/V.
+
+    The stretch runs from SENSITIVITY_FROM of the final supply to the end of the ramp, and every
+    start-up branch must be off over it.
+    """
+    time, supply_voltage = vectors["time"], vectors["supply"]
+    start = float(time[np.argmax(vectors["supply_source"] >= SENSITIVITY_FROM
+                                 * vectors["supply_source"][-1])])
+    window = (time >= start) & (time <= end)
+    if np.count_nonzero(window) < 3:
+        raise MeasureError(f"{name}: {np.count_nonzero(window)} points on the ramp's last stretch")
+    for key in vectors:
+        if key.startswith("st_"):
+            highest = float(np.max(vectors[key][window]))
+            if highest > START_OFF_V[key]:
+                raise MeasureError(f"{name}: start-up branch {key} reaches {highest:.3f} V on the"
+                                   " ramp's last stretch")
+    rise = supply_voltage[window] - supply_voltage[window].mean()
+    if np.ptp(supply_voltage[window]) <= 0:
+        raise MeasureError(f"{name}: the supply does not rise on the ramp's last stretch")
+    output = vectors["out"][window] - vectors["out"][window].mean()
+    return float(np.dot(rise, output) / np.dot(rise, rise))
+
+
 def startup(folder):
     # a channel whose run from the operating point still has a start-up branch on has no operating
     # state to settle to, so each ramp gets its lower bound and the row fails rather than voids
@@ -325,10 +388,11 @@ def startup(folder):
     figures = []
     for name in ["ramp_fast.txt", "ramp_slow.txt"]:
         ramp = measure.read_wrdata(Path(folder) / name)
-        need(ramp, ["supply", "supply_current", "out"], name)
+        need(ramp, ["supply_source", "supply", "supply_current", "out"], name)
         time, supply_voltage = ramp["time"], ramp["supply"]
         final = supply_voltage[-1]
         reached = time[np.argmax(supply_voltage >= 0.9 * final)]
+        end = ramp_end(time, ramp["supply_source"])
         # a channel that never reaches its idle current with every start-up branch off gets the
         # run's length after 90 % as a lower bound, which fails the row, so no false pass is printed
         try:
@@ -343,7 +407,8 @@ def startup(folder):
         figures.append(("start_us", (settled - reached) * 1e6))
 
         # the comparator input is ready once it stays within READY_BAND_V of its idle level and
-        # every start-up branch has turned off for good, with the same lower bound otherwise
+        # every start-up branch has turned off for good, counted from the end of the ramp, with
+        # the rest of the run as a lower bound otherwise
         try:
             if level is None:
                 raise MeasureError("the run from the operating point never left start-up")
@@ -351,24 +416,45 @@ def startup(folder):
                 raise MeasureError(f"idle comparator input {level:g} V is no level to settle to")
             ready = max(off_from(ramp, name),
                         measure.settle_time(time, ramp["out"], level, READY_BAND_V / abs(level),
-                                            reached))
+                                            end))
         except MeasureError as error:
-            print(f"startup: {error}; printing the run after 90 % as a lower bound", file=sys.stderr)
+            print(f"startup: {error}; printing the run after the ramp as a lower bound",
+                  file=sys.stderr)
             ready = time[-1]
-        figures.append(("ready_us", (max(ready, reached) - reached) * 1e6))
+        figures.append(("ready_us", (max(ready, end) - end) * 1e6))
+
+    # a failed reading prints no sensitivity, since the figure has no row to fail
+    try:
+        figures.append(("ramp_sensitivity_mv_v", ramp_sensitivity(ramp, name, end) * 1e3))
+    except MeasureError as error:
+        print(f"startup: {error}; no sensitivity printed", file=sys.stderr)
     return figures
+
+
+def operating_point(vectors, key, before):
+    """A vector's mean over the idle stretch before the first hit."""
+    return measure.baseline(vectors["time"], vectors[key], before)
 
 
 def levels(folder):
     vectors = measure.read_wrdata(Path(folder) / "levels.txt")
     check_started(vectors, "levels.txt")
+    need(vectors, [key for key, _, _ in LEVELS_AT_IDLE], "levels.txt")
+    # a saturation voltage of the wrong sign would widen its window, so it voids the run
+    for key in sorted(vectors):
+        if key.startswith("vdss_") and float(np.min(vectors[key])) <= 0:
+            raise MeasureError(f"levels.txt: {key} reaches {float(np.min(vectors[key])):g} V,"
+                               " not a positive saturation voltage")
     figures = []
     for key in sorted(vectors):
         if key.startswith("margin_"):
             figures.append(("margin_mv", float(np.min(vectors[key])) * 1e3))
     if not figures:
         raise MeasureError("levels.txt: no margin_* vectors")
-    return figures
+
+    (arrival, _), = read_hits(folder)
+    return figures + [(name, operating_point(vectors, key, arrival) * scale)
+                      for key, name, scale in LEVELS_AT_IDLE]
 
 
 BENCHES = {function.__name__: function for function in
