@@ -10,28 +10,45 @@ xcp vdd pgate vdd vdd sg13_lv_pmos w=10u l=10u m=8
 * 10 ua, two fingers of xmb
 xmbn nbias pgate vdd vdd sg13_lv_pmos w=10.8u l=0.5u ng=2
 * two units of 5 ua/um at l=1u, gm/id 10 (table), with 15k for the same 0.15 v drop as xrs5
-xmn nbias nbias nsource vss sg13_lv_nmos w=1u l=1u m=2
+xmn1 nbias nbias nsource vss sg13_lv_nmos w=1u l=1u
+xmn2 nbias nbias nsource vss sg13_lv_nmos w=1u l=1u
 xrsn nsource vss vss rppd w=0.5u l=29.26u
-* 500k with xcf and xcs, 30 khz
+* 500k with xcf, 40 khz
 xrf nbias nfilt vss rppd w=0.5u l=197u
 * gate-oxide filter capacitor, 8 pf at vgs 0.6 v
 xcf vss nfilt vss vss sg13_lv_nmos w=10u l=10u m=8
-* 2.7 pf from vdd lifts nfilt by a quarter of a supply step, so the sink follows the current that the
-* step adds to xm1 through its drain (the mirror node follows vdd) and the virtual ground holds its level
-xcs vdd nfilt cap_cmim w=42.4u l=42.4u
+* cascode gate: a replica of xmc at its density over 28k, so xm1's drain sits at i x r, 0.15 v at tt;
+* i x r rises with temperature as xm1's saturation voltage does (0.12 v cold, 0.18 v hot on ss)
+xmbc ncas pgate vdd vdd sg13_lv_pmos w=5.4u l=0.5u
+xmcr ncas ncas csource vss sg13_lv_nmos w=3u l=0.5u
+xrsc csource vss vss rppd w=0.5u l=53.8u
 
 * input stage
 * 60 ua at 1.7 ua/um and l=0.5u, the density that holds the virtual ground at its level: gm/id 19, gm 1.1 ms
-xm1 mirror gate vss vss sg13_lv_nmos w=36u l=0.5u ng=4
-* 10 ua/um at l=0.25u, gm/id 7; 1.67k (0.1 v) cuts the mirror's flicker and channel noise and
-* still leaves xm1 0.35 v at ss_cold
-xm3 mirror mirror s3 vdd sg13_lv_pmos w=6u l=0.25u
+xm1 d1 gate vss vss sg13_lv_nmos w=36u l=0.5u ng=4
+* 1.7 ua/um at l=0.5u, gm/id 19 like xm1, for the lowest saturation voltage; holds d1 while the mirror
+* node follows vdd
+xmc mirror ncas d1 vss sg13_lv_nmos w=36u l=0.5u ng=4
+* 3.3 ua/um at l=0.25u, gm/id 11, so the mirror node sits high enough for xm1 and xmc at ss_hot;
+* 1.67k (0.1 v) cuts the mirror's flicker and channel noise
+xm3 mirror mirror s3 vdd sg13_lv_pmos w=18u l=0.25u ng=3
 xrs3 vdd s3 vss rppd w=0.5u l=3.01u
 * 1:1 with xm3
-xm4 high mirror s4 vdd sg13_lv_pmos w=6u l=0.25u
+xm4 high mirror s4 vdd sg13_lv_pmos w=18u l=0.25u ng=3
 xrs4 vdd s4 vss rppd w=0.5u l=3.01u
 * 6 x xmn, 60 ua; 2.5k (0.15 v) divides the sink's own noise by (1 + gm rs)^2, about 6
-xm5 high nfilt s5 vss sg13_lv_nmos w=1u l=1u m=12
+xm5a high nfilt s5 vss sg13_lv_nmos w=1u l=1u
+xm5b high nfilt s5 vss sg13_lv_nmos w=1u l=1u
+xm5c high nfilt s5 vss sg13_lv_nmos w=1u l=1u
+xm5d high nfilt s5 vss sg13_lv_nmos w=1u l=1u
+xm5e high nfilt s5 vss sg13_lv_nmos w=1u l=1u
+xm5f high nfilt s5 vss sg13_lv_nmos w=1u l=1u
+xm5g high nfilt s5 vss sg13_lv_nmos w=1u l=1u
+xm5h high nfilt s5 vss sg13_lv_nmos w=1u l=1u
+xm5i high nfilt s5 vss sg13_lv_nmos w=1u l=1u
+xm5j high nfilt s5 vss sg13_lv_nmos w=1u l=1u
+xm5k high nfilt s5 vss sg13_lv_nmos w=1u l=1u
+xm5l high nfilt s5 vss sg13_lv_nmos w=1u l=1u
 xrs5 s5 vss vss rppd w=0.5u l=4.65u
 cwire_mirror mirror vss 2f
 cwire_high high vss 2f
