@@ -13,15 +13,20 @@ xmbn nbias pgate vdd vdd sg13_lv_pmos w=10.8u l=0.5u ng=2
 xmn1 nbias nbias nsource vss sg13_lv_nmos w=1u l=1u
 xmn2 nbias nbias nsource vss sg13_lv_nmos w=1u l=1u
 xrsn nsource vss vss rppd w=0.5u l=29.26u
-* 500k with xcf, 40 khz
+* 500k with xcf and xcs, 35 khz
 xrf nbias nfilt vss rppd w=0.5u l=197u
 * gate-oxide filter capacitor, 8 pf at vgs 0.6 v
 xcf vss nfilt vss vss sg13_lv_nmos w=10u l=10u m=8
+* 0.9 pf from vdd lifts nfilt by a tenth of a supply step, so the sink takes the current that the
+* step still adds through xm4's output conductance and the cascode (0.6 and 2.7 pf left more shift)
+xcs vdd nfilt cap_cmim w=24.5u l=24.5u
 * cascode gate: a replica of xmc at its density over 28k, so xm1's drain sits at i x r, 0.15 v at tt;
 * i x r rises with temperature as xm1's saturation voltage does (0.12 v cold, 0.18 v hot on ss)
 xmbc ncas pgate vdd vdd sg13_lv_pmos w=5.4u l=0.5u
 xmcr ncas ncas csource vss sg13_lv_nmos w=3u l=0.5u
 xrsc csource vss vss rppd w=0.5u l=53.8u
+* 1.35 pf holds ncas while the mirror node's step couples in through cgd of xmc
+xcn ncas vss cap_cmim w=30u l=30u
 
 * input stage
 * 60 ua at 1.7 ua/um and l=0.5u, the density that holds the virtual ground at its level: gm/id 19, gm 1.1 ms
