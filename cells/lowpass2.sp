@@ -1,13 +1,13 @@
 .subckt lowpass2 vdd vss in sum gate out ib
 
 * network
-* r2 20k, stage gain r3 / r2 = 1.37; the low gain keeps both amplifiers' low-frequency noise small,
+* r2 20k, stage gain r3 / r2 = 1.73; the low gain keeps both amplifiers' low-frequency noise small,
 * and at 10k r3 and its load asked 40 of the 45 ua the output stage has at ss_cold, so 16 fc overshot
 xr2 in sum vss rppd w=0.5u l=38.84u
-* r3 39k, the square root of two above the 27.6k that centred the shaper at cf = 100 ff
-xr3 out sum vss rppd w=0.5u l=75.2u
-* c3 159 ff, r3 c3 = 6.2 ns, the shortest pole, since r3 was trimmed for gain
-xc3 out sum cap_cmim w=10.28u l=10.28u
+* r3 34.7k centres the shaper at 20 mv/fc at tt with cf and cpz doubled (39k gave 22.5 mv/fc)
+xr3 out sum vss rppd w=0.5u l=66.9u
+* c3 179 ff, r3 c3 = 6.2 ns, the shortest pole, since r3 was trimmed for gain
+xc3 out sum cap_cmim w=10.91u l=10.91u
 cwire_sum sum vss 5f
 cwire_out out vss 5f
 * 200 ff limits the amplifier's wideband output noise, which nothing after the shaper filters;
