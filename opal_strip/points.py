@@ -32,8 +32,8 @@ SHAPER_CELLS = ["lowpass1", "lowpass2"]
 # every rppd of the shaper, by subcircuit
 RESISTORS = {"lowpass1": ["xrd", "xr1", "xrl"], "lowpass2": ["xr2", "xr3", "xrl"]}
 DIFFERENTIATOR = ("lowpass1", "xrd")
-# the preamplifier's closed-loop output resistance Ctot/(Cf gm1) at 10 pF, in series with Rd
-PREAMP_OUTPUT_OHM = 4e3
+# the preamplifier's closed-loop output resistance Ctot/(Cf gm1) at 10 pF and Cf = 200 fF, in series with Rd
+PREAMP_OUTPUT_OHM = 2e3
 # typical sheet resistance and width bias of rppd, only to turn that resistance into a length
 RPPD_SHEET_OHM = 260.0
 RPPD_WIDTH_BIAS_UM = 0.006

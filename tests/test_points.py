@@ -34,12 +34,12 @@ def test_every_resistor_but_rd_scales_with_its_length():
 
 
 def test_rd_scales_with_the_preamplifier_resistance_in_series():
-    # 4 kohm is 4000 x 0.506 / 260 = 7.785 um of a 0.5 um rppd
+    # 2 kohm is 2000 x 0.506 / 260 = 3.892 um of a 0.5 um rppd
     rd = lengths(SHAPER, "lowpass1")["xrd"]
     doubled = lengths(points.scale_shaper(SHAPER, 2.0), "lowpass1")["xrd"]
-    assert doubled == pytest.approx(2 * rd + 7.785, abs=0.002)
+    assert doubled == pytest.approx(2 * rd + 3.892, abs=0.002)
     shortened = lengths(points.scale_shaper(SHAPER, 0.5), "lowpass1")["xrd"]
-    assert shortened == pytest.approx(0.5 * rd - 0.5 * 7.785, abs=0.002)
+    assert shortened == pytest.approx(0.5 * rd - 0.5 * 3.892, abs=0.002)
     plain = lengths(points.scale_shaper(SHAPER, 2.0, preamp_ohm=0), "lowpass1")["xrd"]
     assert plain == pytest.approx(2 * rd, rel=1e-5)
 
@@ -48,7 +48,7 @@ def test_capacitors_and_amplifiers_stay():
     scaled = points.scale_shaper(SHAPER, 1.5)
     kept = [line for line in SHAPER.splitlines() if "rppd" not in line]
     assert [line for line in scaled.splitlines() if "rppd" not in line] == kept
-    assert "xc1 out sum cap_cmim w=6.87u l=6.87u" in scaled
+    assert "xc1 out sum cap_cmim w=8.22u l=8.22u" in scaled
     assert "xcl out vss cap_cmim w=11.5u l=11.5u" in scaled
 
 
@@ -77,16 +77,16 @@ def test_missing_resistor_fails(cell, name):
 
 
 def test_repeated_or_unlisted_resistor_fails():
-    repeated = SHAPER.replace("xr3 out sum vss rppd w=0.5u l=53.17u",
-                              "xr3 out sum vss rppd w=0.5u l=53.17u\nxr3 out sum vss rppd w=0.5u l=1u")
+    repeated = SHAPER.replace("xr3 out sum vss rppd w=0.5u l=66.9u",
+                              "xr3 out sum vss rppd w=0.5u l=66.9u\nxr3 out sum vss rppd w=0.5u l=1u")
     with pytest.raises(KitError, match="lowpass2: rppd xr3 found 2 times"):
         points.scale_shaper(repeated, 2.0)
-    extra = SHAPER.replace("xr3 out sum vss rppd w=0.5u l=53.17u",
-                           "xr3 out sum vss rppd w=0.5u l=53.17u\nxr4 out sum vss rppd w=0.5u l=9u")
+    extra = SHAPER.replace("xr3 out sum vss rppd w=0.5u l=66.9u",
+                           "xr3 out sum vss rppd w=0.5u l=66.9u\nxr4 out sum vss rppd w=0.5u l=9u")
     with pytest.raises(KitError, match="lowpass2: rppd xr4 has no scaling rule"):
         points.scale_shaper(extra, 2.0)
-    odd = SHAPER.replace("xrl sum vss vss rppd w=0.5u l=234u",
-                         "xrl sum vss vss rppd w=0.5u l=234u\nXR5 sum vss RPPD l=9u w=0.5u")
+    odd = SHAPER.replace("xrl sum vss vss rppd w=0.5u l=126u",
+                         "xrl sum vss vss rppd w=0.5u l=126u\nXR5 sum vss RPPD l=9u w=0.5u")
     with pytest.raises(KitError, match="lowpass1: rppd xr5 has no scaling rule"):
         points.scale_shaper(odd, 2.0)
 
@@ -100,10 +100,10 @@ def test_missing_or_repeated_cell_fails():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("l=206.5u", "l=206.5e-6", "is not a length in um"),
-    ("l=206.5u", "", "does not give l= exactly once"),
-    ("w=0.5u l=23.18u", "w=0.5u l=23.18u l=2u", "does not give l= exactly once"),
-    ("w=0.5u l=23.18u", "l=23.18u", "does not give w= exactly once")])
+    ("l=143.2u", "l=143.2e-6", "is not a length in um"),
+    ("l=143.2u", "", "does not give l= exactly once"),
+    ("w=0.5u l=7.4u", "w=0.5u l=7.4u l=2u", "does not give l= exactly once"),
+    ("w=0.5u l=7.4u", "l=7.4u", "does not give w= exactly once")])
 def test_garbled_resistor_fails(old, new, message):
     with pytest.raises(KitError, match=message):
         points.scale_shaper(SHAPER.replace(old, new), 2.0)
@@ -124,7 +124,7 @@ def test_deck_takes_the_scaled_cells_and_the_detector():
     deck = points.point_deck("pulse", "* header\n", "* leaf cells\n", 5e-12, 1.5)
     assert ".include $ROOT/cells/lowpass" not in deck
     assert deck.count(".subckt lowpass1") == 1 and deck.count(".subckt lowpass2") == 1
-    assert lengths(deck, "lowpass1")["xr1"] == pytest.approx(1.5 * 206.5)
+    assert lengths(deck, "lowpass1")["xr1"] == pytest.approx(1.5 * 143.2)
     assert "xdet in drive detector cdet=5e-12\n" in deck
     assert deck.index("* leaf cells") < deck.index(".subckt lowpass1") < deck.index("xchan vdd")
 
@@ -188,7 +188,7 @@ def test_point_known_answer(fake_kit, tmp_path):
     for name, deck in runs:
         assert deck.startswith(f"{name} bench") and "* ss_hot" in deck
         assert "cdet=2e-11" in deck
-        assert lengths(deck, "lowpass2")["xr3"] == pytest.approx(0.7 * 53.17)
+        assert lengths(deck, "lowpass2")["xr3"] == pytest.approx(0.7 * 66.9)
 
 
 @pytest.mark.parametrize("bench, error", [("pulse", MeasureError("tran.txt: no such file")),

@@ -16,9 +16,13 @@ and the longer pole integrated more of the preamplifier step, which cost the pea
 the slow corners.
 
 ## Fix
-Rd is 3.8k, so (Rd + 4k) x Cpz is 7.8 ns again. R1 is 72.8k with C1 at 102 fF (R1 C1 = 7.4 ns), a
-stage gain of 9.3, the square root of two above the gain at Cf = 100 fF, and the level resistor
-stays at 0.88 R1. R3 is 34.7k with C3 at 179 fF (R3 C3 = 6.2 ns). At 39k (C3 159 fF), the square
+Rd is 3.8k. It was chosen to bring (Rd + 4k) x Cpz back to 7.8 ns, but the 4k in series is the
+preamplifier's closed-loop output resistance Ctot/(Cf gm1), which halves with Cf to about 2k, so
+the pole is about 5.8 ns. The shorter pole is kept, because the preamplifier's rise is slower than
+before (ss_cold peaks at 29.3 ns, 2 ns under the limit), and the gain is set by R3. R1 is 72.8k
+with C1 at 102 fF (R1 C1 = 7.4 ns), a stage gain R1/(Rd + 2k) of about 12.6, and the level
+resistor stays at 0.88 R1. The peaking-time sweep's series resistance (PREAMP_OUTPUT_OHM in the
+operating-points module) is 2k to match. R3 is 34.7k with C3 at 179 fF (R3 C3 = 6.2 ns). At 39k (C3 159 fF), the square
 root of two above its old value, R3 gave 22.5 mV/fC at tt, so it was trimmed to centre the gain
 at 20 mV/fC and the extra gain stays out of lowpass 1, whose output floor is the tighter one.
 
