@@ -67,3 +67,10 @@ output conductance of its 5 uA source. The bias lines (pgate, the ib ports) foll
 Figures come from `python3 /tmp/shaper/budget.py CORNER output`, a scratch script that runs the
 supply budget's whole and output copies (opal_strip.supply_budget, deck with the schematic core,
 kit.leaf_cells(extracted=False)) one corner at a time.
+
+## Attempt on the fast part
+A 400 fF capacitor from VDD to the mirror node makes the mirror follow the edge, and the shift fell
+to 1.25 mV at tt and 1.45 mV at ss_hot. It also puts the mirror pole near 0.3 GHz, under the
+amplifier's gain-bandwidth product, and the stability bench at tt dropped one loop's phase margin
+from 60 deg to 40 deg, so it was not kept. 96 fF in the same place, and 400 fF from VDD to the
+mirror resistors' lower ends (s3, s4), changed little (2.53 mV and 1.76 mV at tt).
