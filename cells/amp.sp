@@ -20,7 +20,7 @@ xcf vss nfilt vss vss sg13_lv_nmos w=10u l=10u m=8
 * 0.9 pf from vdd lifts nfilt by a tenth of a supply step, so the sink takes the current that the
 * step still adds through xm4's output conductance and the cascode (0.6 and 2.7 pf left more shift)
 xcs vdd nfilt cap_cmim w=24.5u l=24.5u
-* cascode gate: a replica of xmc at its density over 28k, so xm1's drain sits at i x r, 0.15 v at tt;
+* cascode gate: a replica of xmc at its density over 28k, so xm1's drain sits at i x r, 0.17 v at tt;
 * i x r rises with temperature as xm1's saturation voltage does (0.12 v cold, 0.18 v hot on ss)
 xmbc ncas pgate vdd vdd sg13_lv_pmos w=5.4u l=0.5u
 xmcr ncas ncas csource vss sg13_lv_nmos w=3u l=0.5u
