@@ -8,6 +8,7 @@ vsupply vdd_source 0 {vdd}
 vdrive drive 0 pwl(0 0 5u 0 5.001u -40m)
 .control
 save v(xchan.pre)
+optran 0 0 0 10n 20u 10u
 tran 0.2n 5.3u 0 1n
 * 4 fc arrives at 5.0005 us; the reset's 260 ns decay is slow against the rise
 meas tran base avg v(xchan.pre) from=4.9u to=5u
