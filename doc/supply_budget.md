@@ -1,8 +1,8 @@
 # Supply-step budget
 
-This file is written by `python3 -m opal_strip.supply_budget --schematic` and is not edited by hand. It was generated on commit 2e54927.
+This file is written by `python3 -m opal_strip.supply_budget` (`make supply-budget`) and is not edited by hand. It was generated on commit 2d75b66 with uncommitted changes.
 
-Each figure is the supply bench's shaper-output shift (shift_mv, against the specification's 5 mV) on the preamplifier core's schematic and the other blocks' schematics. The whole channel is run as the bench stands. In every other copy one mechanism is made ideal in a diagnostic copy of the cells written into the run folder, never into the cells, and the remaining shift is what the other mechanisms leave.
+Each figure is the supply bench's shaper-output shift (shift_mv, against the specification's 5 mV) on the extracted preamplifier core and the other blocks' schematics. The whole channel is run as the bench stands. In every other copy one mechanism is made ideal in a diagnostic copy of the cells written into the run folder, never into the cells, and the remaining shift is what the other mechanisms leave.
 
 | Copy | What is ideal |
 |---|---|
@@ -21,14 +21,14 @@ Holding src itself to VDD would put the whole step across xm2c, whose output con
 
 | Copy (mV) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| whole | 7.46 | 7.41 | 14.91 | 7.29 | 7.87 |
-| gate | 6.43 | 6.04 | 14.20 | 6.39 | 7.03 |
-| source | 5.97 | 5.94 | 9.76 | 5.86 | 6.45 |
-| fold | 6.03 | 6.57 | 14.75 | 5.33 | 6.11 |
-| replica | 15.77 | 15.52 | 22.80 | 16.45 | 16.08 |
-| bias | 7.48 | 7.44 | 14.93 | 7.30 | 7.88 |
-| output | 1.76 | 1.60 | 3.19 | 1.87 | 2.41 |
-| floor | 2.93 | 2.91 | 7.86 | 2.74 | 3.51 |
+| whole | 4.47 | 5.37 | 7.95 | 4.05 | 4.45 |
+| gate | 3.45 | 3.35 | 6.33 | 4.05 | 3.68 |
+| source | 5.05 | 6.22 | 6.43 | 5.68 | 4.56 |
+| fold | 4.05 | 5.97 | 9.33 | 3.90 | 3.18 |
+| replica | 22.35 | 22.67 | 26.74 | 23.95 | 22.49 |
+| bias | 4.48 | 5.37 | 7.98 | 4.10 | 4.46 |
+| output | 2.03 | 2.07 | 2.22 | 1.85 | 1.99 |
+| floor | 1.97 | 1.76 | 2.87 | 2.94 | 1.70 |
 
 ## Share of each mechanism
 
@@ -36,11 +36,11 @@ Each share is the whole channel's shift less the shift with that mechanism ideal
 
 | Mechanism (mV) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| gate | 1.03 | 1.37 | 0.71 | 0.90 | 0.85 |
-| source | 1.49 | 1.47 | 5.15 | 1.43 | 1.42 |
-| fold | 1.43 | 0.84 | 0.15 | 1.96 | 1.76 |
-| replica | -8.31 | -8.11 | -7.89 | -9.16 | -8.20 |
-| bias | -0.02 | -0.03 | -0.02 | -0.01 | -0.00 |
+| gate | 1.02 | 2.01 | 1.62 | 0.00 | 0.77 |
+| source | -0.58 | -0.86 | 1.52 | -1.63 | -0.10 |
+| fold | 0.43 | -0.61 | -1.39 | 0.15 | 1.27 |
+| replica | -17.87 | -17.30 | -18.79 | -19.89 | -18.04 |
+| bias | -0.00 | -0.00 | -0.03 | -0.05 | -0.01 |
 
 ## Input branch and fold charge
 
@@ -48,26 +48,26 @@ The branch figures are the change of the source cascode's channel current 20 ns 
 
 | Whole channel | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| branch after 20 ns (µA) | 1.19 | 1.18 | 2.16 | 1.11 | 1.14 |
-| branch after 400 ns (µA) | 7.68 | 7.22 | 10.46 | 6.28 | 6.71 |
-| src lag after 20 ns (% of the step) | 2.36 | 2.33 | 6.10 | 1.91 | 2.42 |
-| fold charge, probe (fC) | 72.96 | 70.90 | 95.08 | 62.09 | 66.16 |
-| fold charge, channel (fC) | 52.27 | 49.44 | 71.57 | 42.87 | 46.08 |
-| fold charge, capacitive (fC) | 20.69 | 21.45 | 23.52 | 19.21 | 20.08 |
-| falling edge, probe (fC) | -3.29 | 0.09 | 4.87 | 2.40 | 2.83 |
-| fold capacitance (pF) | 1.035 | 1.073 | 1.176 | 0.961 | 1.004 |
-| removed, rising edge (%) | 96.7 | 95.8 | 89.3 | 96.5 | 94.8 |
-| removed, falling edge (%) | 87.4 | 86.7 | 77.7 | 89.1 | 84.9 |
-| sensing capacitance (pF) | 0.915 | 0.948 | 0.952 | 0.854 | 0.876 |
-| diode standing current (µA) | 54.7 | 35.3 | 61.0 | 50.7 | 81.6 |
-| sensed at 20 mV/ns (µA) | 18.3 | 19.0 | 19.0 | 17.1 | 17.5 |
-| standing over sensed | 2.99 | 1.86 | 3.20 | 2.97 | 4.66 |
+| branch after 20 ns (µA) | 1.02 | 1.16 | 1.58 | 0.90 | 0.95 |
+| branch after 400 ns (µA) | 7.12 | 7.77 | 9.96 | 5.41 | 6.46 |
+| src lag after 20 ns (% of the step) | 1.47 | 1.59 | 3.05 | 1.14 | 1.38 |
+| fold charge, probe (fC) | 73.90 | 78.57 | 96.14 | 61.45 | 68.17 |
+| fold charge, channel (fC) | 44.94 | 49.63 | 65.60 | 33.42 | 40.44 |
+| fold charge, capacitive (fC) | 28.96 | 28.94 | 30.55 | 28.03 | 27.72 |
+| falling edge, probe (fC) | 6.42 | 4.03 | 4.99 | 12.56 | 9.20 |
+| fold capacitance (pF) | 1.448 | 1.447 | 1.528 | 1.402 | 1.386 |
+| removed, rising edge (%) | 112.9 | 119.2 | 113.2 | 110.0 | 109.6 |
+| removed, falling edge (%) | 99.2 | 104.4 | 93.5 | 100.5 | 96.2 |
+| sensing capacitance (pF) | 1.311 | 1.363 | 1.361 | 1.249 | 1.237 |
+| diode standing current (µA) | 95.4 | 61.3 | 106.1 | 89.0 | 141.0 |
+| sensed at 20 mV/ns (µA) | 26.2 | 27.3 | 27.2 | 25.0 | 24.7 |
+| standing over sensed | 3.64 | 2.25 | 3.90 | 3.56 | 5.70 |
 
 ## Fold-charge replica
 
 The replica rows come from the whole channel's run. The charge that the mirror (xmrm) takes out of fold over 10 ns from an edge, less its DC, is given as a share of the capacitive fold charge of the same edge. The sensing capacitance is the charge through a 0 V probe in series with the dummy (xm2d) and the sense wires to vdd, gcfilt over the same window of the rising edge, divided by the step, and the sensed current is that capacitance at 20 mV/ns. The replica must remove at least 85 % of the fold charge at every corner and on both edges, the falling edge at ss_cold being the case that checks the standing current, and the diode's standing current (xmrd) must be at least 3 times the sensed current at tt.
 
-The 40 runs took 9.4 minutes, 2 at a time on one ngspice thread each.
+The 40 runs took 9.2 minutes, 2 at a time on one ngspice thread each.
 
 ## Failures
 
