@@ -15,9 +15,10 @@ cwire_out out vss 5f
 xcl out vss cap_cmim w=11.5u l=11.5u
 
 * level
-* 18.1k to ground sinks the current that r2 brings from the lowpass1 level plus the level current
-* through r3, so out sits high enough for the follower's sink to stay saturated at ss_hot
-xrl sum vss vss rppd w=0.5u l=35.1u
+* 15.5k to ground sinks the current that r2 brings from the lowpass1 level plus the level current
+* through r3, so out sits high enough for the follower's sink to stay saturated at ss_hot; with
+* lowpass 1's level 0.1 v higher since its gain went to 12.6, 18.1k left the comparator input at 67 mv
+xrl sum vss vss rppd w=0.5u l=30.1u
 
 * amplifier
 xamp vdd vss gate out ib amp

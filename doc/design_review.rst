@@ -333,3 +333,77 @@ design note on the boosted source cascode lists.
      - low
      - Corrected in the design note. The working copy drew 3.94 mW at tt.
      - power bench on the working copy
+
+Review of the second supply structure
+-------------------------------------
+
+The supply section of the plan was rewritten around room in the input-branch stack, and one
+reviewer who saw only the specification, the plan and the landed cells and records worked it
+through by hand. The severities are the reviewer's own. The design note on room in the
+input-branch stack holds the stack budget, the sweep of xm2 and the three recorded attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The freed swing does not reach xm2, which would sit about 20 mV over saturation with
+       1.8 mS of output conductance.
+     - high
+     - Cf of 200 fF, the fold reference rebuilt from two weighted legs that follow the output's
+       16 fC peak plus xm3's saturation voltage, xrc lowered, xm2c and xm3 widened and the
+       branch density lowered by 17 %. At ss_hot xm2c now holds 64 mV over its saturation
+       voltage and xm2 42 mV with 0.50 mS. At ss on best-case passives, hot, the branch draws
+       40 % more current and xm2c stays 36 mV under its saturation voltage, so that crossing
+       stays open.
+     - levels bench with per-device windows at every corner (signoff run) and at the crossings
+       (make crossings)
+   * - P2
+     - A small source cascode has no gain at its real Vsd, so src lags.
+     - high
+     - xm2c at 3000 µm / 0.5 µm, gm/gds 38 at ss_hot and 75 or more at the other corners; its
+       gate filter at about 150 pF of MOS capacitance in an n-well on VDD. On the extracted core
+       src lags 1.5 % at tt and 3.1 % at ss_hot 20 ns after the edge, against the aim of 2.5 %.
+     - supply bench (src_lag_pct) and levels bench (cascode_gain) at every corner
+   * - P3
+     - Doubling Cf doubles the shaper's own share.
+     - high
+     - The amplifiers' input device is cascoded and the lowpass stages rescaled. The shaper,
+       follower and bias alone move the output by 1.85 to 2.22 mV over the corners on the
+       final cells against the aim of 1 mV. Still open.
+     - supply budget's output copy at every corner (make supply-budget)
+   * - P4
+     - The loop at 1 pF loses margin when β doubles.
+     - medium
+     - 1.8 pF of MIM from the preamplifier output to ground.
+     - stability bench at every corner (signoff run) and crossing (make crossings)
+   * - P5
+     - The shaper's table was not rescaled for 200 fF, so the gain and the peaking time leave
+       their rows.
+     - medium
+     - Rd lowered with Cpz doubled and the gain split over both stages.
+     - pulse bench at every corner (signoff run) and crossing (make crossings)
+   * - P6
+     - The replica's diode cuts off on falling edges at the slow corner.
+     - low
+     - The diode's standing current raised to 95 µA at tt and 61 µA at ss_cold, 3.6 and 2.3
+       times the sensed peak, which also brings its time constant near 1 ns. The replica
+       removes 94 to 104 % of the fold charge on falling edges and 110 to 119 % on rising ones.
+     - supply budget's replica rows at every corner (make supply-budget)
+   * - P7
+     - The power table was out of date.
+     - low
+     - The branch density was lowered, which pays for the replica's standing current.
+     - power bench at every corner (signoff run)
+   * - P8
+     - A longer xm2 slows its gate filter and the start-up.
+     - low
+     - Not fixed. The start-up current now settles after about 21 µs at tt against 10 µs,
+       because the source and cascode gate filters load the reference's cascode node through
+       10 to 33 kΩ. The start-up row is listed as open.
+     - startup bench at every corner (signoff run) and crossing (make crossings)

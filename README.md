@@ -2,7 +2,7 @@
 
 opal-strip is one readout channel for the silicon microstrip tracker of a high-luminosity
 collider, built at transistor level in IHP SG13G2 on sg13_lv devices at 1.2 V. A charge-sensitive
-preamplifier with a linear-region MOS reset integrates the strip's charge on a 100 fF MIM
+preamplifier with a linear-region MOS reset integrates the strip's charge on a 200 fF MIM
 capacitor. A pole-zero network of matched MOS units removes the reset tail, two active RC
 low-pass stages complete a CR-RC² shaper with a peaking time near 25 ns, and an NMOS source
 follower drives the 100 fF comparator input. A self-biased constant-gm generator with a start-up
@@ -22,9 +22,10 @@ process, supply and temperature with no trim. Five Rpz units match five Cpz unit
 sink and the folded cascode are gain-boosted, which holds A0·Cf/Ctot above 50 at every corner,
 and the folded cascode's booster follows a ground-referred reference whose temperature
 coefficient keeps room above the 16 fC peak and under the input-branch source. The
-input-branch source has its gates filtered to VDD by MIM capacitors. The supply-step row, the
-input device's share of the noise and the comparator input's readiness after start-up (the
-latter two the project's own rows) are not met yet, and signoff/pending gives the reasons.
+input-branch source and its cascode have their gates filtered to VDD by MIM and by MOS
+capacitors in an n-well on VDD, and a replica of the cascode's fingers takes the supply edge's
+charge out of the fold node. The rows that are not met yet are listed in signoff/pending with
+their reasons and best figures.
 
 A noise and error model (opal_strip/model.py) fits the series white, 1/f and parallel densities
 to the channel's noise at every corner and evaluates the ENC with the shape coefficients of the

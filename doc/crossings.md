@@ -1,6 +1,6 @@
 # Crossings
 
-This file is written by `python3 -m opal_strip.crossings` (`make crossings`) and is not edited by hand. It was generated on commit 44fc8d5 with uncommitted changes.
+This file is written by `python3 -m opal_strip.crossings` (`make crossings`) and is not edited by hand. It was generated on commit e28b04c.
 
 Each block's shortest bench is run once at every crossing of process, passives, supply and temperature that the specification's ranges allow, beyond the five corners that signoff runs. The runs are outside signoff, on the preamplifier core's merged extraction and the other blocks' schematics, with the kit's models for each crossing and the benches unchanged. Every figure is held to the specification's row for it, and the project's own rows are marked (own). A figure with no row is printed for reference.
 
@@ -20,59 +20,71 @@ The benches are startup (bias and preamplifier start-up, with a 1 µs and a 1 ms
 
 | Bench | Figure | Limit | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot | ff_hot_low | sf | fs |
 |---|---|---|---|---|---|---|---|---|---|
-| startup | start_us (1 us ramp) | at most 10 | 6.614 | 7.751 | crashed | 8.449 | 6.96 | 8.529 | 8.388 |
-| startup | start_us (1 ms ramp) | at most 10 | 0 | 46.43 missed | crashed | 0 | 0 | 0 | 0 |
-| startup | ready_us (1) | at most 10 (own) | 10.94 missed | 13.9 missed | crashed | 14.9 missed | 12.63 missed | 14.08 missed | 14 missed |
-| startup | ready_us (2) | at most 10 (own) | 73.53 missed | 87.25 missed | crashed | 28.73 missed | 61.05 missed | 54.72 missed | 52.81 missed |
-| stability | phase_margin_deg (lowpass1) | at least 45 | 95.48 | 101.9 | 102.6 | 109.5 | 103.9 | 103.1 | 103.4 |
-| stability | phase_margin_deg (lowpass2) | at least 45 | 70.1 | 83.69 | 72.01 | 82.02 | 80.04 | 76.13 | 76.65 |
-| stability | phase_margin_deg (pre_10p) | at least 45 | 90.56 | 86.81 | 85.28 | 94.37 | 98.36 | 88.75 | 88.82 |
-| stability | phase_margin_deg (pre_1p) | at least 45 | 54.42 | 52.08 | 55.65 | 71.91 | 70.92 | 57.25 | 58.46 |
-| stability | loop_gain_midband | at least 50 (own) | 108.2 | 74.93 | 83.63 | 64.7 | 66.67 | 93.91 | 91.21 |
-| supply | shift_mv | at most 5 | 68.53 missed | 144.5 missed | 20.26 missed | 15.81 missed | 37.57 missed | 27.91 missed | 25.57 missed |
-| supply | fold_mv | none | 7.485 | 11.35 | 5.561 | 4.798 | 5.204 | 5.723 | 5.687 |
-| supply | input_uv | none | 206.6 | 495.1 | 155.8 | 128.1 | 131.4 | 144.8 | 137.1 |
-| supply | branch_ua | none | 8.608 | 38.43 | 4.403 | 4.972 | 9.406 | 4.69 | 4.348 |
-| supply | sink_ua | none | 4.987 | 7.831 | 3.394 | 4.53 | 5.203 | 3.867 | 4.198 |
-| supply | branch_20ns_ua | none | 7.167 | 17.81 | 1.919 | 1.616 | 5.159 | 2.792 | 2.525 |
-| supply | branch_400ns_ua | none | 7.117 | 25.41 | 2.411 | 2.313 | 8.576 | 3.251 | 3.104 |
-| pulse | gain_mv_fc | 16 to 24 | 22.54 | 21.86 | 20.24 | 19.4 | 21.06 | 21.21 | 21.78 |
-| pulse | peaking_ns | 18.75 to 31.25 | 20.02 | 21.07 | 26.49 | 28.73 | 21.33 | 23.22 | 23.34 |
-| levels | margin_mv (fold_cascode) | at least 0 (own) | 123.1 | 57.29 | 87.93 | 35.36 | 6.576 | 61.83 | 128.5 |
-| levels | margin_mv (follower) | at least 0 (own) | 62.14 | 78.28 | 26.92 | 27.07 | 42.12 | 54.15 | 36.13 |
-| levels | margin_mv (input) | at least 0 (own) | 127.9 | 262 | 115.1 | 227.5 | 257.2 | 177.5 | 180.6 |
-| levels | margin_mv (input_cascode) | at least 0 (own) | 459.3 | 256.4 | 291.1 | 92.84 | 93.46 | 284.1 | 292 |
-| levels | margin_mv (lowpass1_high) | at least 0 (own) | 287.6 | 334.5 | 758 | 846.7 | 543.2 | 516.6 | 595.9 |
-| levels | margin_mv (lowpass1_low) | at least 0 (own) | 275.5 | 239.5 | 70.91 | -6.097 missed | 44.22 | 183.2 | 91.21 |
-| levels | margin_mv (shaper_high) | at least 0 (own) | 117.1 | 160.4 | 532.4 | 603.5 | 304.4 | 320.3 | 372.1 |
-| levels | margin_mv (shaper_low) | at least 0 (own) | 402.6 | 373.7 | 260.6 | 199.8 | 239 | 339.9 | 274 |
-| levels | margin_mv (sink) | at least 0 (own) | 181.7 | 140.8 | 94.68 | 45.83 | 62.53 | 136.8 | 98.48 |
-| levels | margin_mv (sink_cascode) | at least 0 (own) | 33.84 | 70.3 | 6.025 | 17.97 | 35.83 | 32.35 | 13.43 |
-| levels | margin_mv (source) | at least 0 (own) | 65.94 | 168.9 | 68.84 | 176.3 | 198.8 | 121.6 | 122.6 |
-| levels | margin_mv (source_cascode) | at least 0 (own) | 11.33 | -19.45 missed | 427.8 | 408.9 | 116.9 | 199.7 | 187.4 |
+| startup | start_us (1 us ramp) | at most 10 | 20.69 missed | 19.29 missed | 22.22 missed | 21.29 missed | 19.06 missed | 20.89 missed | 21.06 missed |
+| startup | start_us (1 ms ramp) | at most 10 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| startup | ready_us (1) | at most 10 (own) | 22.17 missed | 22.3 missed | 22.31 missed | 23.42 missed | 20.52 missed | 22.43 missed | 23.09 missed |
+| startup | ready_us (2) | at most 10 (own) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| startup | ramp_sensitivity_mv_v | none | -5.175 | 2.383 | 7.47 | 11.18 | 8.368 | 5.677 | 8.998 |
+| stability | phase_margin_deg (lowpass1) | at least 45 | 91.14 | 102.7 | 105.2 | 112.9 | 105.4 | 104.7 | 105.9 |
+| stability | phase_margin_deg (lowpass2) | at least 45 | 54.61 | 60.05 | 60.1 | 66.29 | 60.58 | 59.8 | 60.09 |
+| stability | phase_margin_deg (pre_10p) | at least 45 | 94.36 | 94.12 | 95.15 | 95.53 | 94.41 | 94.99 | 94.74 |
+| stability | phase_margin_deg (pre_1p) | at least 45 | 74.89 | 61.34 | 75.43 | 78.25 | 77.69 | 73.86 | 76.37 |
+| stability | loop_gain_midband | at least 50 (own) | 193.8 | 197.7 | 153.1 | 141 | 134.3 | 168.5 | 178.1 |
+| supply | shift_mv | at most 5 | 6.942 missed | 53.81 missed | 3.226 | 3.438 | 6.731 missed | 4.497 | 4.522 |
+| supply | fold_mv | none | 13.79 | 15.98 | 20.54 | 23.8 | 13.93 | 17.66 | 18.42 |
+| supply | input_uv | none | 1886 | 2007 | 2863 | 3197 | 1879 | 2388 | 2459 |
+| supply | branch_ua | none | 94.63 | 112.3 | 114.9 | 137.9 | 103.2 | 112.6 | 118.4 |
+| supply | sink_ua | none | 19.43 | 21.9 | 22.95 | 27.38 | 20.55 | 22.02 | 22.93 |
+| supply | branch_20ns_ua | none | 1.396 | 4.249 | 0.9011 | 0.9545 | 1.341 | 1.041 | 1.027 |
+| supply | branch_400ns_ua | none | 6.527 | 11.44 | 6.925 | 8.189 | 7.021 | 7.041 | 7.341 |
+| supply | src_lag_pct | none | 1.911 | 12.51 | 1.071 | 1.212 | 2.223 | 1.51 | 1.44 |
+| pulse | gain_mv_fc | 16 to 24 | 19.78 | 20.57 | 17.59 | 17.07 | 19.22 | 18.89 | 18.97 |
+| pulse | peaking_ns | 18.75 to 31.25 | 21.33 | 20.61 | 29.15 | 29.82 | 21.39 | 24.81 | 24.76 |
+| levels | margin_mv (fold_cascode) | at least 0 (own) | 27.63 | 25.17 | 1.183 | -2.766 missed | -1.471 missed | 23.5 | 26.8 |
+| levels | margin_mv (follower) | at least 0 (own) | -43.28 missed | -18.86 missed | -40.89 missed | -20.35 missed | -18.42 missed | -31.78 missed | -34.73 missed |
+| levels | margin_mv (input) | at least 0 (own) | 85.1 | 171.2 | 70.53 | 125.7 | 153.6 | 108.9 | 109.2 |
+| levels | margin_mv (input_cascode) | at least 0 (own) | 331.7 | 191.3 | 200.5 | 56.85 | 65.41 | 234 | 179 |
+| levels | margin_mv (lowpass1_high) | at least 0 (own) | 171 | 251.3 | 640 | 748.1 | 469.6 | 397.6 | 496.8 |
+| levels | margin_mv (lowpass1_low) | at least 0 (own) | 489.8 | 390.7 | 281.9 | 177.3 | 194.1 | 389.9 | 289.5 |
+| levels | margin_mv (shaper_high) | at least 0 (own) | 286.9 | 299.1 | 657.5 | 704.6 | 409.6 | 461.4 | 507.9 |
+| levels | margin_mv (shaper_low) | at least 0 (own) | 275.6 | 249.5 | 178.8 | 137.7 | 159.1 | 234.2 | 185.2 |
+| levels | margin_mv (sink) | at least 0 (own) | 179.1 | 84.81 | 94.02 | -5.041 missed | 5.34 | 113 | 74.5 |
+| levels | margin_mv (sink_cascode) | at least 0 (own) | 29.85 | 42.3 | 12.68 | -3.192 missed | 7.276 | 20.41 | 3.274 |
+| levels | margin_mv (source) | at least 0 (own) | 12.53 | 46.93 | 12.25 | 38.94 | 47.54 | 26.5 | 28.82 |
+| levels | margin_mv (source_cascode) | at least 0 (own) | 110 | -99.78 missed | 518.6 | 384.3 | 54.66 | 211.6 | 260 |
+| levels | cascode_gain | none | 58.28 | 5.967 | 164.3 | 131.5 | 47.99 | 86.89 | 95.54 |
+| levels | cascode_vds_mv | none | 286.6 | 132.7 | 689.1 | 601.4 | 282.7 | 407.2 | 455.6 |
+| levels | cascode_vdss_mv | none | 117.6 | 175.3 | 111 | 157.5 | 168.9 | 136.2 | 136.4 |
+| levels | source_gds_ms | none | 1.018 | 0.6515 | 0.7723 | 0.5073 | 0.6236 | 0.6944 | 0.6738 |
 
 ## Failures
 
-- ff_wcs_cold, startup bench: crashed: Command '['ngspice', '-b', 'run.sp']' timed out after 600 seconds
-- ss_bcs_hot, startup bench: start_us (1 ms ramp) = 46.43 against at most 10 (row startup)
-- ss_bcs_cold, startup bench: ready_us (1) = 10.94 against at most 10 (own row startup_ready)
-- ss_bcs_hot, startup bench: ready_us (1) = 13.9 against at most 10 (own row startup_ready)
-- ff_wcs_hot, startup bench: ready_us (1) = 14.9 against at most 10 (own row startup_ready)
-- ff_hot_low, startup bench: ready_us (1) = 12.63 against at most 10 (own row startup_ready)
-- sf, startup bench: ready_us (1) = 14.08 against at most 10 (own row startup_ready)
-- fs, startup bench: ready_us (1) = 14 against at most 10 (own row startup_ready)
-- ss_bcs_cold, startup bench: ready_us (2) = 73.53 against at most 10 (own row startup_ready)
-- ss_bcs_hot, startup bench: ready_us (2) = 87.25 against at most 10 (own row startup_ready)
-- ff_wcs_hot, startup bench: ready_us (2) = 28.73 against at most 10 (own row startup_ready)
-- ff_hot_low, startup bench: ready_us (2) = 61.05 against at most 10 (own row startup_ready)
-- sf, startup bench: ready_us (2) = 54.72 against at most 10 (own row startup_ready)
-- fs, startup bench: ready_us (2) = 52.81 against at most 10 (own row startup_ready)
-- ss_bcs_cold, supply bench: shift_mv = 68.53 against at most 5 (row supply_step)
-- ss_bcs_hot, supply bench: shift_mv = 144.5 against at most 5 (row supply_step)
-- ff_wcs_cold, supply bench: shift_mv = 20.26 against at most 5 (row supply_step)
-- ff_wcs_hot, supply bench: shift_mv = 15.81 against at most 5 (row supply_step)
-- ff_hot_low, supply bench: shift_mv = 37.57 against at most 5 (row supply_step)
-- sf, supply bench: shift_mv = 27.91 against at most 5 (row supply_step)
-- fs, supply bench: shift_mv = 25.57 against at most 5 (row supply_step)
-- ff_wcs_hot, levels bench: margin_mv (lowpass1_low) = -6.097 against at least 0 (own row levels)
-- ss_bcs_hot, levels bench: margin_mv (source_cascode) = -19.45 against at least 0 (own row levels)
+- ss_bcs_cold, startup bench: start_us (1 us ramp) = 20.69 against at most 10 (row startup)
+- ss_bcs_hot, startup bench: start_us (1 us ramp) = 19.29 against at most 10 (row startup)
+- ff_wcs_cold, startup bench: start_us (1 us ramp) = 22.22 against at most 10 (row startup)
+- ff_wcs_hot, startup bench: start_us (1 us ramp) = 21.29 against at most 10 (row startup)
+- ff_hot_low, startup bench: start_us (1 us ramp) = 19.06 against at most 10 (row startup)
+- sf, startup bench: start_us (1 us ramp) = 20.89 against at most 10 (row startup)
+- fs, startup bench: start_us (1 us ramp) = 21.06 against at most 10 (row startup)
+- ss_bcs_cold, startup bench: ready_us (1) = 22.17 against at most 10 (own row startup_ready)
+- ss_bcs_hot, startup bench: ready_us (1) = 22.3 against at most 10 (own row startup_ready)
+- ff_wcs_cold, startup bench: ready_us (1) = 22.31 against at most 10 (own row startup_ready)
+- ff_wcs_hot, startup bench: ready_us (1) = 23.42 against at most 10 (own row startup_ready)
+- ff_hot_low, startup bench: ready_us (1) = 20.52 against at most 10 (own row startup_ready)
+- sf, startup bench: ready_us (1) = 22.43 against at most 10 (own row startup_ready)
+- fs, startup bench: ready_us (1) = 23.09 against at most 10 (own row startup_ready)
+- ss_bcs_cold, supply bench: shift_mv = 6.942 against at most 5 (row supply_step)
+- ss_bcs_hot, supply bench: shift_mv = 53.81 against at most 5 (row supply_step)
+- ff_hot_low, supply bench: shift_mv = 6.731 against at most 5 (row supply_step)
+- ff_wcs_hot, levels bench: margin_mv (fold_cascode) = -2.766 against at least 0 (own row levels)
+- ff_hot_low, levels bench: margin_mv (fold_cascode) = -1.471 against at least 0 (own row levels)
+- ss_bcs_cold, levels bench: margin_mv (follower) = -43.28 against at least 0 (own row levels)
+- ss_bcs_hot, levels bench: margin_mv (follower) = -18.86 against at least 0 (own row levels)
+- ff_wcs_cold, levels bench: margin_mv (follower) = -40.89 against at least 0 (own row levels)
+- ff_wcs_hot, levels bench: margin_mv (follower) = -20.35 against at least 0 (own row levels)
+- ff_hot_low, levels bench: margin_mv (follower) = -18.42 against at least 0 (own row levels)
+- sf, levels bench: margin_mv (follower) = -31.78 against at least 0 (own row levels)
+- fs, levels bench: margin_mv (follower) = -34.73 against at least 0 (own row levels)
+- ff_wcs_hot, levels bench: margin_mv (sink) = -5.041 against at least 0 (own row levels)
+- ff_wcs_hot, levels bench: margin_mv (sink_cascode) = -3.192 against at least 0 (own row levels)
+- ss_bcs_hot, levels bench: margin_mv (source_cascode) = -99.78 against at least 0 (own row levels)

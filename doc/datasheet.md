@@ -1,7 +1,7 @@
 # opal-strip datasheet
 
 opal-strip is a single readout channel for a silicon microstrip tracker in IHP SG13G2, on sg13_lv
-devices at 1.2 V. A charge-sensitive preamplifier with a 100 fF feedback capacitor and a
+devices at 1.2 V. A charge-sensitive preamplifier with a 200 fF feedback capacitor and a
 linear-region MOS reset drives a pole-zero network of matched MOS units, a CR-RC² shaper of two
 active RC low-pass stages and an NMOS source follower into the comparator. Electrons at the input
 give a positive pulse at the shaper output and at the comparator input. The preamplifier's core
@@ -31,9 +31,9 @@ filters, start-up, shaper, follower and bias generator are simulated from their 
 
 | block | file | role |
 |---|---|---|
-| preamplifier core | cells/preamp_core.sp, layout/preamp.py | input NMOS (1400 um, 0.5 um) with an NMOS cascode, PMOS input-branch source and cascode, PMOS folded cascode in its own n-well, cascoded NMOS output sink, Cf, Rf, five Cpz and five Rpz units, the Rf gate replica |
-| preamplifier periphery | cells/preamp_bias.sp | PMOS and NMOS references with MIM gate filters to VDD, the fold-node reference and booster, the output-sink booster, the Rf level shift, start-up switches |
-| low-pass stages | cells/lowpass1.sp, cells/lowpass2.sp, cells/amp.sp | inverting RC stages with resistor level sinks; stage gains 6.6 and 1.37 |
+| preamplifier core | cells/preamp_core.sp, layout/preamp.py | input NMOS (1400 um, 0.5 um) with an NMOS cascode, PMOS input-branch source and cascode, PMOS folded cascode in its own n-well, cascoded NMOS output sink, a replica of the source cascode's fingers with its diode and mirror, Cf, Rf, five Cpz and five Rpz units, the Rf gate replica |
+| preamplifier periphery | cells/preamp_bias.sp | PMOS and NMOS references with MIM and MOS gate filters to VDD, the fold-node reference of two weighted legs and its booster, the replica diode's standing current, the output-sink booster, the Rf level shift, start-up switches |
+| low-pass stages | cells/lowpass1.sp, cells/lowpass2.sp, cells/amp.sp | inverting RC stages with resistor level sinks and cascoded amplifier inputs; stage gains 12.6 and 1.73 |
 | follower | cells/follower.sp | NMOS source follower, 30 uA |
 | bias | cells/bias.sp | constant-gm generator on rppd with start-up, four 10 uA cascoded sinks |
 
@@ -201,28 +201,36 @@ times, and the sweep's ENC at the drawn width is 0.2 % over its minimum.
 
 ## Supply rejection
 
-A 20 mV step on VDD with 1 ns edges moves the shaper output by 22 to 59 mV against the 5 mV
-limit. The supply bench prints the input-branch current 20 ns and 400 ns after the worse edge
-beside the shift (branch_20ns_ua, branch_400ns_ua): 2.5 and 3.1 uA more at tt, 7.1 and 10.4 uA at
-ss_hot. `make supply-budget` runs the supply bench on the whole channel and on copies in which one
-mechanism at a time is made ideal (doc/supply_budget.md, commit 44fc8d5, the final cells). Each
-share is the whole figure less the copy's, so the shares need not add up.
+A 20 mV step on VDD with 1 ns edges moves the shaper output by 4.05 to 7.95 mV on the extracted
+core against the 5 mV limit, so tt, ff_cold and ff_hot meet the row and ss_cold and ss_hot miss
+it (doc/supply_budget.md, `make supply-budget` on the final cells). The step reaches the channel
+through three paths.
 
-| mechanism (mV) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+- The lag of src behind VDD, which xm2's output conductance turns into branch current. xm2c's
+  gate is held to VDD by about 150 pF of MOS capacitance in an n-well on VDD, and src lags 1.1 to
+  3.1 % of the step 20 ns after the edge. xm2's own gate follows src through its gate-drain
+  capacitance, which makes the larger part of the branch change at ss_hot.
+- The charge that the edge pushes into the fold node through xm2c's drain (about 29 fC). A replica
+  of xm2c's fingers senses dVDD/dt into a diode at 95 to 141 µA, and its mirror takes 94 to 119 %
+  of that charge out of fold. Without the replica the shift is 22 to 27 mV.
+- The shaper, follower and bias alone, 1.85 to 2.22 mV with the preamplifier output held, which
+  is worth twice the charge since Cf is 200 fF.
+
+| copy (mV) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| whole channel | 25.7 | 36.7 | 59.1 | 28.4 | 22.1 |
-| source cascode's gate (gcfilt) lagging VDD | 8.7 | 12.8 | 15.1 | 11.0 | 7.5 |
-| src lagging VDD through xm2's output conductance | 11.9 | 21.3 | 37.6 | 13.6 | 9.5 |
-| charge pushed into fold through 0.76 to 0.99 pF | 4.6 | 3.1 | 2.5 | 5.2 | 4.6 |
-| bias generator | 0 | 0 | 0 | 0 | 0 |
-| shaper, follower and bias alone (preamplifier output held) | 2.2 | 1.8 | 3.8 | 2.0 | 2.7 |
-| floor, every preamplifier mechanism ideal | 2.3 | 4.7 | 11.6 | 1.7 | 2.1 |
+| whole channel | 4.47 | 5.37 | 7.95 | 4.05 | 4.45 |
+| source cascode's gate ideal | 3.45 | 3.35 | 6.33 | 4.05 | 3.68 |
+| src's lag without effect on xm2 | 5.05 | 6.22 | 6.43 | 5.68 | 4.56 |
+| fold charge removed ideally | 4.05 | 5.97 | 9.33 | 3.90 | 3.18 |
+| replica removed | 22.35 | 22.67 | 26.74 | 23.95 | 22.49 |
+| preamplifier output held | 2.03 | 2.07 | 2.22 | 1.85 | 1.99 |
+| every preamplifier mechanism ideal | 1.97 | 1.76 | 2.87 | 2.94 | 1.70 |
 
-Within 10 ns of a rising edge 16 to 20 fC enter the fold node through capacitance and another 23
-to 71 fC through the cascode's channel current. A boosted source cascode, which holds src on a
-filtered copy of the reference drain, brought the figure to 10 to 17.5 mV, or 18.5 to 33.5 mV with
-68 deg of margin in its own loop, but raised ENC to 789 to 873 e, and the cells keep the filtered
-cascode (design note on the boosted source cascode).
+The stack at 1.08 V bounds the rest. xm2 sits 42 mV over its saturation voltage at ss_hot, where
+its output conductance is 0.50 mS against the 0.4 mS it reaches at 0.28 V, and the room that
+would take it there went to xm2c, which holds 64 mV over its own. The design note on room in the
+input-branch stack gives the stack at the slow corners before and after, the sweep of xm2 and
+the three attempts.
 
 ## Start-up
 
