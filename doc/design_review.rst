@@ -374,7 +374,7 @@ input-branch stack holds the stack budget, the sweep of xm2 and the three record
      - Doubling Cf doubles the shaper's own share.
      - high
      - The amplifiers' input device is cascoded and the lowpass stages rescaled. The shaper,
-       follower and bias alone move the output by 1.85 to 2.22 mV over the corners on the
+       follower and bias alone move the output by 1.89 to 2.27 mV over the corners on the
        final cells against the aim of 1 mV. Still open.
      - supply budget's output copy at every corner (make supply-budget)
    * - P4

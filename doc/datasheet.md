@@ -201,9 +201,9 @@ times, and the sweep's ENC at the drawn width is 0.2 % over its minimum.
 
 ## Supply rejection
 
-A 20 mV step on VDD with 1 ns edges moves the shaper output by 4.05 to 7.95 mV on the extracted
+A 20 mV step on VDD with 1 ns edges moves the shaper output by 4.02 to 7.91 mV on the extracted
 core against the 5 mV limit, so tt, ff_cold and ff_hot meet the row and ss_cold and ss_hot miss
-it (doc/supply_budget.md, `make supply-budget` on the final cells). The step reaches the channel
+it (doc/supply_budget.md, `make supply-budget` on the final cells at commit 6e46511). The step reaches the channel
 through three paths.
 
 - The lag of src behind VDD, which xm2's output conductance turns into branch current. xm2c's
@@ -213,18 +213,18 @@ through three paths.
 - The charge that the edge pushes into the fold node through xm2c's drain (about 29 fC). A replica
   of xm2c's fingers senses dVDD/dt into a diode at 95 to 141 µA, and its mirror takes 94 to 119 %
   of that charge out of fold. Without the replica the shift is 22 to 27 mV.
-- The shaper, follower and bias alone, 1.85 to 2.22 mV with the preamplifier output held, which
+- The shaper, follower and bias alone, 1.89 to 2.27 mV with the preamplifier output held, which
   is worth twice the charge since Cf is 200 fF.
 
 | copy (mV) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| whole channel | 4.47 | 5.37 | 7.95 | 4.05 | 4.45 |
-| source cascode's gate ideal | 3.45 | 3.35 | 6.33 | 4.05 | 3.68 |
-| src's lag without effect on xm2 | 5.05 | 6.22 | 6.43 | 5.68 | 4.56 |
-| fold charge removed ideally | 4.05 | 5.97 | 9.33 | 3.90 | 3.18 |
-| replica removed | 22.35 | 22.67 | 26.74 | 23.95 | 22.49 |
-| preamplifier output held | 2.03 | 2.07 | 2.22 | 1.85 | 1.99 |
-| every preamplifier mechanism ideal | 1.97 | 1.76 | 2.87 | 2.94 | 1.70 |
+| whole channel | 4.50 | 5.42 | 7.91 | 4.02 | 4.42 |
+| source cascode's gate ideal | 3.44 | 3.36 | 6.28 | 3.94 | 3.66 |
+| src's lag without effect on xm2 | 4.96 | 6.11 | 6.39 | 5.57 | 4.48 |
+| fold charge removed ideally | 4.11 | 6.03 | 9.33 | 3.94 | 3.22 |
+| replica removed | 22.37 | 22.67 | 26.63 | 23.65 | 22.37 |
+| preamplifier output held | 2.00 | 2.11 | 2.27 | 1.89 | 2.01 |
+| every preamplifier mechanism ideal | 1.88 | 1.68 | 2.87 | 2.91 | 1.71 |
 
 The stack at 1.08 V bounds the rest. xm2 sits 42 mV over its saturation voltage at ss_hot, where
 its output conductance is 0.50 mS against the 0.4 mS it reaches at 0.28 V, and the room that

@@ -1,6 +1,6 @@
 # Supply-step budget
 
-This file is written by `python3 -m opal_strip.supply_budget` (`make supply-budget`) and is not edited by hand. It was generated on commit 2d75b66 with uncommitted changes.
+This file is written by `python3 -m opal_strip.supply_budget` (`make supply-budget`) and is not edited by hand. It was generated on commit 6e46511.
 
 Each figure is the supply bench's shaper-output shift (shift_mv, against the specification's 5 mV) on the extracted preamplifier core and the other blocks' schematics. The whole channel is run as the bench stands. In every other copy one mechanism is made ideal in a diagnostic copy of the cells written into the run folder, never into the cells, and the remaining shift is what the other mechanisms leave.
 
@@ -21,14 +21,14 @@ Holding src itself to VDD would put the whole step across xm2c, whose output con
 
 | Copy (mV) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| whole | 4.47 | 5.37 | 7.95 | 4.05 | 4.45 |
-| gate | 3.45 | 3.35 | 6.33 | 4.05 | 3.68 |
-| source | 5.05 | 6.22 | 6.43 | 5.68 | 4.56 |
-| fold | 4.05 | 5.97 | 9.33 | 3.90 | 3.18 |
-| replica | 22.35 | 22.67 | 26.74 | 23.95 | 22.49 |
-| bias | 4.48 | 5.37 | 7.98 | 4.10 | 4.46 |
-| output | 2.03 | 2.07 | 2.22 | 1.85 | 1.99 |
-| floor | 1.97 | 1.76 | 2.87 | 2.94 | 1.70 |
+| whole | 4.50 | 5.42 | 7.91 | 4.02 | 4.42 |
+| gate | 3.44 | 3.36 | 6.28 | 3.94 | 3.66 |
+| source | 4.96 | 6.11 | 6.39 | 5.57 | 4.48 |
+| fold | 4.11 | 6.03 | 9.33 | 3.94 | 3.22 |
+| replica | 22.37 | 22.67 | 26.63 | 23.65 | 22.37 |
+| bias | 4.48 | 5.42 | 7.93 | 4.03 | 4.43 |
+| output | 2.00 | 2.11 | 2.27 | 1.89 | 2.01 |
+| floor | 1.88 | 1.68 | 2.87 | 2.91 | 1.71 |
 
 ## Share of each mechanism
 
@@ -36,11 +36,11 @@ Each share is the whole channel's shift less the shift with that mechanism ideal
 
 | Mechanism (mV) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| gate | 1.02 | 2.01 | 1.62 | 0.00 | 0.77 |
-| source | -0.58 | -0.86 | 1.52 | -1.63 | -0.10 |
-| fold | 0.43 | -0.61 | -1.39 | 0.15 | 1.27 |
-| replica | -17.87 | -17.30 | -18.79 | -19.89 | -18.04 |
-| bias | -0.00 | -0.00 | -0.03 | -0.05 | -0.01 |
+| gate | 1.06 | 2.06 | 1.63 | 0.08 | 0.77 |
+| source | -0.46 | -0.69 | 1.52 | -1.54 | -0.06 |
+| fold | 0.39 | -0.61 | -1.42 | 0.09 | 1.21 |
+| replica | -17.88 | -17.25 | -18.73 | -19.62 | -17.94 |
+| bias | 0.02 | -0.01 | -0.03 | -0.01 | -0.01 |
 
 ## Input branch and fold charge
 
@@ -48,18 +48,18 @@ The branch figures are the change of the source cascode's channel current 20 ns 
 
 | Whole channel | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| branch after 20 ns (µA) | 1.02 | 1.16 | 1.58 | 0.90 | 0.95 |
-| branch after 400 ns (µA) | 7.12 | 7.77 | 9.96 | 5.41 | 6.46 |
+| branch after 20 ns (µA) | 1.03 | 1.16 | 1.58 | 0.90 | 0.95 |
+| branch after 400 ns (µA) | 7.21 | 7.77 | 9.97 | 5.41 | 6.46 |
 | src lag after 20 ns (% of the step) | 1.47 | 1.59 | 3.05 | 1.14 | 1.38 |
-| fold charge, probe (fC) | 73.90 | 78.57 | 96.14 | 61.45 | 68.17 |
-| fold charge, channel (fC) | 44.94 | 49.63 | 65.60 | 33.42 | 40.44 |
-| fold charge, capacitive (fC) | 28.96 | 28.94 | 30.55 | 28.03 | 27.72 |
-| falling edge, probe (fC) | 6.42 | 4.03 | 4.99 | 12.56 | 9.20 |
+| fold charge, probe (fC) | 74.51 | 78.56 | 96.21 | 61.45 | 68.17 |
+| fold charge, channel (fC) | 45.56 | 49.63 | 65.66 | 33.42 | 40.44 |
+| fold charge, capacitive (fC) | 28.96 | 28.94 | 30.54 | 28.03 | 27.72 |
+| falling edge, probe (fC) | 6.06 | 4.04 | 4.95 | 12.55 | 9.20 |
 | fold capacitance (pF) | 1.448 | 1.447 | 1.528 | 1.402 | 1.386 |
-| removed, rising edge (%) | 112.9 | 119.2 | 113.2 | 110.0 | 109.6 |
-| removed, falling edge (%) | 99.2 | 104.4 | 93.5 | 100.5 | 96.2 |
+| removed, rising edge (%) | 113.0 | 119.2 | 113.3 | 110.0 | 109.6 |
+| removed, falling edge (%) | 99.1 | 104.4 | 93.5 | 100.5 | 96.2 |
 | sensing capacitance (pF) | 1.311 | 1.363 | 1.361 | 1.249 | 1.237 |
-| diode standing current (µA) | 95.4 | 61.3 | 106.1 | 89.0 | 141.0 |
+| diode standing current (µA) | 95.3 | 61.3 | 106.1 | 89.0 | 141.0 |
 | sensed at 20 mV/ns (µA) | 26.2 | 27.3 | 27.2 | 25.0 | 24.7 |
 | standing over sensed | 3.64 | 2.25 | 3.90 | 3.56 | 5.70 |
 
@@ -67,7 +67,7 @@ The branch figures are the change of the source cascode's channel current 20 ns 
 
 The replica rows come from the whole channel's run. The charge that the mirror (xmrm) takes out of fold over 10 ns from an edge, less its DC, is given as a share of the capacitive fold charge of the same edge. The sensing capacitance is the charge through a 0 V probe in series with the dummy (xm2d) and the sense wires to vdd, gcfilt over the same window of the rising edge, divided by the step, and the sensed current is that capacitance at 20 mV/ns. The replica must remove at least 85 % of the fold charge at every corner and on both edges, the falling edge at ss_cold being the case that checks the standing current, and the diode's standing current (xmrd) must be at least 3 times the sensed current at tt.
 
-The 40 runs took 9.2 minutes, 2 at a time on one ngspice thread each.
+The 40 runs took 9.3 minutes, 2 at a time on one ngspice thread each.
 
 ## Failures
 
