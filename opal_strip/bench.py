@@ -24,8 +24,7 @@ def main(argv):
     except (kit.KitError, MeasureError) as error:
         print(f"{bench} at {corner}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    post.print_figures(figures)
     return 0
 
 

@@ -461,6 +461,11 @@ BENCHES = {function.__name__: function for function in
            [pulse, noise, linearity, settling, supply, power, channel, stability, startup, levels]}
 
 
+def print_figures(figures):
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv):
     if not argv or argv[0] not in BENCHES:
         print(f"usage: python3 -m opal_strip.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
@@ -474,8 +479,7 @@ def main(argv):
     except MeasureError as error:
         print(f"{argv[0]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
