@@ -44,25 +44,25 @@ part of the peaking time. The whole channel draws 3.85 mW at tt (CI run of commi
 
 ### Operating currents
 
-The main branch currents at the operating point, idle, from `make currents` (doc/currents.md,
+The main branch currents at the operating point, idle, from `make currents` (doc/currents.md, commit f916b32,
 an operating point of the channel at each corner with the extracted core):
 
 | block | branch | device | tt (µA) | ss_cold (µA) | ff_hot (µA) |
 |---|---|---|---|---|---|
-| preamplifier core | input device | xm1 | 1964 | 1269 | 2919 |
-| preamplifier core | input-branch source | xm2 | 2476 | 1646 | 3636 |
-| preamplifier core | folded cascode and output sink | xm3, xm4 | 512 | 376 | 716 |
-| preamplifier periphery | fold booster, tail and follower | xb3t, xb3s | 45, 41 | 33, 30 | 62, 58 |
-| preamplifier periphery | sink booster | xb4 | 20 | 13 | 29 |
-| preamplifier periphery | input cascode gate reference | xm1cr | 100 | 66 | 146 |
+| preamplifier core | input device | xm1 | 1377 | 833 | 2096 |
+| preamplifier core | input-branch source | xm2 | 1877 | 1172 | 2813 |
+| preamplifier core | folded cascode and output sink | xm3, xm4 | 392 | 272 | 556 |
+| preamplifier periphery | fold booster, tail and follower | xb3t, xb3s | 33, 30 | 21, 19 | 48, 46 |
+| preamplifier periphery | sink booster | xb4 | 15 | 9 | 23 |
+| preamplifier periphery | input cascode gate reference | xm1cr | 79 | 50 | 117 |
 | bias | output branch | xmpo | 5.1 | 3.6 | 7.3 |
-| lowpass 1 and 2 | amplifier input and output stage, each | xm1, xm7 | 60 to 62 | 39 to 41 | 85 to 93 |
+| lowpass 1 and 2 | amplifier input and output stage, each | xm1, xm7 | 59 to 63 | 38 to 41 | 84 to 93 |
 | follower | source follower | xmf | 28 | 17 | 43 |
-| channel | supply | VDD | 3208 | 2134 | 4702 |
+| channel | supply | VDD | 2652 | 1673 | 3961 |
 
 The difference between xm2 and xm1 flows down the folded cascode. The currents follow the
 constant-gm reference, so they rise from the slow cold corner to the fast hot one by a factor of
-2.2.
+2.4. The fold-charge replica's diode draws another 61 to 141 µA (doc/supply_budget.md).
 
 ## Performance
 
