@@ -4,10 +4,11 @@
 * r2 20k, stage gain r3 / r2 = 1.73; the low gain keeps both amplifiers' low-frequency noise small,
 * and at 10k r3 and its load asked 40 of the 45 ua the output stage has at ss_cold, so 16 fc overshot
 xr2 in sum vss rppd w=0.5u l=38.84u
-* r3 34.7k centres the shaper at 20 mv/fc at tt with cf and cpz doubled (39k gave 22.5 mv/fc)
-xr3 out sum vss rppd w=0.5u l=66.9u
-* c3 179 ff, r3 c3 = 6.2 ns, the shortest pole, since r3 was trimmed for gain
-xc3 out sum cap_cmim w=10.91u l=10.91u
+* r3 38.2k puts the comparator input at 16.3 mv/fc or more at ss_hot with the follower's 0.82 to
+* 0.87, and the shaper under 24 mv/fc at ff_cold; 34.7k left the comparator at 14.8 at ss_hot
+xr3 out sum vss rppd w=0.5u l=73.6u
+* c3 163 ff, r3 c3 = 6.2 ns, the shortest pole, since r3 was trimmed for gain
+xc3 out sum cap_cmim w=10.41u l=10.41u
 cwire_sum sum vss 5f
 cwire_out out vss 5f
 * 200 ff limits the amplifier's wideband output noise, which nothing after the shaper filters;

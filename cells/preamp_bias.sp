@@ -13,9 +13,9 @@ xm2r refa refc vdd vdd sg13_lv_pmos w=24u l=2u ng=2
 xm2cr refc ib refa vdd sg13_lv_pmos w=8u l=0.5u
 * 12 um fingers against xm2's 10 um: 1/208 of its width at 0.83 of its density, which lowers
 * the source stack's saturation voltages at the cost of 17 % of the branch current
-xrc refc ib vss rppd w=0.5u l=36u
-* 18.7 kohm: xm2 at 0.25 v vsd at ss_hot (0.4 ms of output conductance) and xm2c 80 mv over its
-* saturation voltage there
+xrc refc ib vss rppd w=0.5u l=35.2u
+* 18.3 kohm: xm2c 50 mv over its saturation voltage at ss_hot at the 16 fc peak, and xm2 the rest,
+* about 40 mv over its own with 0.5 ms of output conductance
 
 * gate filters to vdd
 xrg refc gfilt vdd rppd w=0.5u l=63u
@@ -36,11 +36,11 @@ xcgm vdd gcfilt vdd vdd sg13_lv_pmos w=1200u l=10u ng=120
 * about 20 mv at every corner
 xm5 m5a gfilt vdd vdd sg13_lv_pmos w=20u l=2u ng=2
 xm5c fa gcfilt m5a vdd sg13_lv_pmos w=6.6u l=0.25u
-xrg3 fa g3d vss rppd w=0.5u l=66.5u
+xrg3 fa g3d vss rppd w=0.5u l=65.2u
 xdg3 g3d g3d vss vss sg13_lv_nmos w=7u l=0.5u
 xm5b m5b gfilt vdd vdd sg13_lv_pmos w=20u l=2u ng=2
 xm5bc fb gcfilt m5b vdd sg13_lv_pmos w=6.6u l=0.25u
-xrg3b fb g3e vss rppd w=0.5u l=50.5u
+xrg3b fb g3e vss rppd w=0.5u l=49.2u
 xdg3c g3e g3e g3m vss sg13_lv_nmos w=100u l=0.5u ng=10
 xdg3d g3m g3m vss vss sg13_lv_nmos w=100u l=0.5u ng=10
 xrfa fa fr vss rppd w=0.5u l=115u
