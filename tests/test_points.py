@@ -77,12 +77,12 @@ def test_missing_resistor_fails(cell, name):
 
 
 def test_repeated_or_unlisted_resistor_fails():
-    repeated = SHAPER.replace("xr3 out sum vss rppd w=0.5u l=66.9u",
-                              "xr3 out sum vss rppd w=0.5u l=66.9u\nxr3 out sum vss rppd w=0.5u l=1u")
+    repeated = SHAPER.replace("xr3 out sum vss rppd w=0.5u l=73.6u",
+                              "xr3 out sum vss rppd w=0.5u l=73.6u\nxr3 out sum vss rppd w=0.5u l=1u")
     with pytest.raises(KitError, match="lowpass2: rppd xr3 found 2 times"):
         points.scale_shaper(repeated, 2.0)
-    extra = SHAPER.replace("xr3 out sum vss rppd w=0.5u l=66.9u",
-                           "xr3 out sum vss rppd w=0.5u l=66.9u\nxr4 out sum vss rppd w=0.5u l=9u")
+    extra = SHAPER.replace("xr3 out sum vss rppd w=0.5u l=73.6u",
+                           "xr3 out sum vss rppd w=0.5u l=73.6u\nxr4 out sum vss rppd w=0.5u l=9u")
     with pytest.raises(KitError, match="lowpass2: rppd xr4 has no scaling rule"):
         points.scale_shaper(extra, 2.0)
     odd = SHAPER.replace("xrl sum vss vss rppd w=0.5u l=126u",
@@ -188,7 +188,7 @@ def test_point_known_answer(fake_kit, tmp_path):
     for name, deck in runs:
         assert deck.startswith(f"{name} bench") and "* ss_hot" in deck
         assert "cdet=2e-11" in deck
-        assert lengths(deck, "lowpass2")["xr3"] == pytest.approx(0.7 * 66.9)
+        assert lengths(deck, "lowpass2")["xr3"] == pytest.approx(0.7 * 73.6)
 
 
 @pytest.mark.parametrize("bench, error", [("pulse", MeasureError("tran.txt: no such file")),
