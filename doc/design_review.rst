@@ -357,8 +357,8 @@ input-branch stack holds the stack budget, the sweep of xm2 and the three record
      - high
      - Cf of 200 fF, the fold reference rebuilt from two weighted legs that follow the output's
        16 fC peak plus xm3's saturation voltage, xrc lowered, xm2c and xm3 widened and the
-       branch density lowered by 17 %. At ss_hot xm2c now holds 64 mV over its saturation
-       voltage and xm2 42 mV with 0.50 mS. At ss on best-case passives, hot, the branch draws
+       branch density lowered by 17 %. At ss_hot xm2c now holds 50 mV over its saturation
+       voltage at the 16 fC peak and xm2 about 40 mV with 0.5 mS. At ss on best-case passives, hot, the branch draws
        40 % more current and xm2c stays 36 mV under its saturation voltage, so that crossing
        stays open.
      - levels bench with per-device windows at every corner (signoff run) and at the crossings
@@ -368,13 +368,13 @@ input-branch stack holds the stack budget, the sweep of xm2 and the three record
      - high
      - xm2c at 3000 µm / 0.5 µm, gm/gds 38 at ss_hot and 75 or more at the other corners; its
        gate filter at about 150 pF of MOS capacitance in an n-well on VDD. On the extracted core
-       src lags 1.5 % at tt and 3.1 % at ss_hot 20 ns after the edge, against the aim of 2.5 %.
+       src lags 1.5 % at tt and 2.8 % at ss_hot 20 ns after the edge, against the aim of 2.5 %.
      - supply bench (src_lag_pct) and levels bench (cascode_gain) at every corner
    * - P3
      - Doubling Cf doubles the shaper's own share.
      - high
      - The amplifiers' input device is cascoded and the lowpass stages rescaled. The shaper,
-       follower and bias alone move the output by 1.89 to 2.27 mV over the corners on the
+       follower and bias alone move the output by 1.94 to 2.34 mV over the corners on the
        final cells against the aim of 1 mV. Still open.
      - supply budget's output copy at every corner (make supply-budget)
    * - P4

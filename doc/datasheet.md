@@ -201,30 +201,30 @@ times, and the sweep's ENC at the drawn width is 0.2 % over its minimum.
 
 ## Supply rejection
 
-A 20 mV step on VDD with 1 ns edges moves the shaper output by 4.02 to 7.91 mV on the extracted
+A 20 mV step on VDD with 1 ns edges moves the shaper output by 4.36 to 8.15 mV on the extracted
 core against the 5 mV limit, so tt, ff_cold and ff_hot meet the row and ss_cold and ss_hot miss
-it (doc/supply_budget.md, `make supply-budget` on the final cells at commit 6e46511). The step reaches the channel
+it (doc/supply_budget.md, `make supply-budget` on the final cells at commit 7677ea8). The step reaches the channel
 through three paths.
 
 - The lag of src behind VDD, which xm2's output conductance turns into branch current. xm2c's
   gate is held to VDD by about 150 pF of MOS capacitance in an n-well on VDD, and src lags 1.1 to
-  3.1 % of the step 20 ns after the edge. xm2's own gate follows src through its gate-drain
+  2.8 % of the step 20 ns after the edge. xm2's own gate follows src through its gate-drain
   capacitance, which makes the larger part of the branch change at ss_hot.
 - The charge that the edge pushes into the fold node through xm2c's drain (about 29 fC). A replica
   of xm2c's fingers senses dVDD/dt into a diode at 95 to 141 µA, and its mirror takes 94 to 119 %
-  of that charge out of fold. Without the replica the shift is 22 to 27 mV.
-- The shaper, follower and bias alone, 1.89 to 2.27 mV with the preamplifier output held, which
+  of that charge out of fold. Without the replica the shift is 24 to 28 mV.
+- The shaper, follower and bias alone, 1.94 to 2.34 mV with the preamplifier output held, which
   is worth twice the charge since Cf is 200 fF.
 
 | copy (mV) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| whole channel | 4.50 | 5.42 | 7.91 | 4.02 | 4.42 |
-| source cascode's gate ideal | 3.44 | 3.36 | 6.28 | 3.94 | 3.66 |
-| src's lag without effect on xm2 | 4.96 | 6.11 | 6.39 | 5.57 | 4.48 |
-| fold charge removed ideally | 4.11 | 6.03 | 9.33 | 3.94 | 3.22 |
-| replica removed | 22.37 | 22.67 | 26.63 | 23.65 | 22.37 |
-| preamplifier output held | 2.00 | 2.11 | 2.27 | 1.89 | 2.01 |
-| every preamplifier mechanism ideal | 1.88 | 1.68 | 2.87 | 2.91 | 1.71 |
+| whole channel | 4.86 | 6.08 | 8.15 | 4.36 | 4.77 |
+| source cascode's gate ideal | 3.69 | 3.62 | 6.37 | 4.30 | 3.93 |
+| src's lag without effect on xm2 | 5.43 | 6.70 | 6.65 | 6.09 | 4.91 |
+| fold charge removed ideally | 4.62 | 6.84 | 9.92 | 4.42 | 3.60 |
+| replica removed | 24.17 | 24.77 | 28.42 | 26.02 | 24.33 |
+| preamplifier output held | 2.09 | 2.19 | 2.34 | 1.94 | 2.05 |
+| every preamplifier mechanism ideal | 2.07 | 1.73 | 2.76 | 3.18 | 1.81 |
 
 The stack at 1.08 V bounds the rest. xm2 sits 42 mV over its saturation voltage at ss_hot, where
 its output conductance is 0.50 mS against the 0.4 mS it reaches at 0.28 V, and the room that
@@ -247,12 +247,15 @@ low-pass copy of the input level, so the ramps draw no current from the input th
 ## Crossings and mismatch
 
 `make crossings` ran start-up, stability, supply, pulse and levels at the seven crossings of
-process, passives, supply and temperature on the extracted core (doc/crossings.md, commit 44fc8d5;
-the only uncommitted file in that tree was the supply budget record). Pulse, stability and the
-1 us start-up current pass everywhere. The supply step moves the shaper output by 15.8 to 144.5 mV,
-the 1 ms start-up takes 46 us at ss transistors on best-case passives at 85 C, ready_us misses at
-every crossing, and two window margins miss by 6.1 and 19.5 mV. The startup run at ff transistors
-on worst-case passives, cold, exceeded the record's 600 s run limit and gave no figure.
+process, passives, supply and temperature on the extracted core (doc/crossings.md, commit
+6e46511, the final cells). Every run is bounded by its deck's simulated time, so each crossing
+has every figure. Pulse and stability pass everywhere, the preamplifier holding 61 to 78 deg
+at 1 pF. The supply step moves the shaper output by 3.3 to 6.9 mV at six crossings and by 53.4 mV
+at ss transistors on best-case passives, 85 C, where the branch draws 40 % more current than at
+ss_hot and the source cascode sits 100 mV under its allowance (gm/gds 6). The start-up current
+settles 19.1 to 22.2 us after the fast ramp at every crossing. The folded cascode and the sink
+miss their windows by 1.5 to 5.0 mV at ff transistors on worst-case passives, 85 C, and at ff on
+best-case passives, 85 C, 1.08 V.
 
 `make mismatch` ran the settling, channel and pulse benches over 16 fixed seeds at tt, ss_hot and
 ff_cold, and the levels bench at ss_hot and ff_hot, on the extracted core (doc/mismatch.md, commit
