@@ -14,7 +14,7 @@ the LVS merges back as parallel devices. The rows are ordered so that the fold n
 xm1c and xm2c and the source and well of xm3) and the input's drain (between xm1 and xm1c) join
 neighbouring rows.
 
-| rows, bottom to top | device | fingers a row at the present sizes |
+| rows, bottom to top | device | fingers a row at commit 2678667 |
 |---|---|---|
 | 4 | xm4, output sink | 25 |
 | 1 | xm4c | 40 |
@@ -32,7 +32,7 @@ the middle of the fingers, and a poly strap with a contact on every finger joins
 top. Each bar runs on Metal2 to a Metal3 trunk of its net in a channel to the right of the column.
 A P+ substrate tie strip lies under and over every NMOS row, and an N+ well tie strip under and over
 every PMOS row, so no active area is more than about 6 um from a tie. The core measures
-198 by 397 um (78,500 um²), and xm2's rows set the column's width.
+198 by 467 um (92,500 um²) with xm2c, its replica and xm3 at their present widths, and xm2's rows set the column's width.
 
 Rf, the four Rpz units and the four replica units stand upright in one row, with Rf in the middle,
 the Rpz and replica units alternating on either side and a shorted dummy at each end. Substrate ties
@@ -41,6 +41,10 @@ squares, Cf in the middle of the first row of three) sit above the resistor row.
 Metal4, so they never meet the Metal2 bars of the column.
 
 ## Fold-charge replica
+
+The script reads the sizes from the netlist, so the present ones (xm2c and xm2d at 300 fingers,
+xm3 at 60, xm4c at 80, xmrd and xmrm at four) add rows to the same groups. The table and the
+capacitances below were taken at commit 2678667 and were not read again at the present sizes.
 
 The replica xm2d has xm2c's finger width, length and count and sits in the rows just above xm2c in
 the same n-well, so the overlap, junction and finger coupling that xm2c puts on fold are repeated on
