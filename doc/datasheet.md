@@ -111,7 +111,7 @@ The plots are written by `python3 -m opal_strip.plots` from the same run's folde
 ## Linearity
 
 `make linearity-long` puts 1 to 16 fC in 1 fC steps into the strip, 2 µs apart, at every corner
-on the extracted core (doc/linearity.md, commit f4d0cb1). The INL is taken as the linearity row
+on the extracted core (doc/linearity.md, commit f4d0cb1, on the first supply structure with Cf at 100 fF; not rerun on the present cells). The INL is taken as the linearity row
 takes it, against the least-squares line through the 16 points.
 
 | corner | gain at 1 fC (mV/fC) | gain at 16 fC (mV/fC) | INL (%) | worst residual 175 ns to 1 µs after a hit (%) |
@@ -148,7 +148,7 @@ The input-branch source is the largest source, and the next change of the noise 
 (doc/notes/input-noise-share.md).
 
 `make spectra` runs the noise from 1 Hz to 10 GHz at every corner on the extracted core
-(doc/spectra.md, commit f4d0cb1). Over that band the ENC is 575 to 684 e, within 1 % of the 1 kHz
+(doc/spectra.md, commit f4d0cb1, on the first supply structure; not rerun). Over that band the ENC is 575 to 684 e, within 1 % of the 1 kHz
 to 1 GHz figure of the noise row. 95 % of the output noise power lies below 40 to 55 MHz and 5 %
 below 1.5 to 3.2 MHz, and under 1.5 % of it lies below 1 kHz.
 
@@ -169,7 +169,7 @@ that paper within 4 % from the paper's own parameters (`make test`).
 signoff runs the model as its own bench at every corner (`python3 -m opal_strip.model_bench`):
 it simulates the three runs, fits the model and prints its ENC at 10 pF against the
 transistors' as enc_error_pct for the model_enc row, beside the fitted densities. The table
-below is from `make model-record` (doc/model.md, runs of commit bab2e7b on the extracted core,
+below is from `make model-record` (doc/model.md, runs of commit bab2e7b on the extracted core of the first supply structure, not rerun,
 outside signoff), which makes the same fits. Densities are one-sided, as ngspice prints them.
 
 | corner | ew (nV/√Hz) | Af at 1 Hz (nV/√Hz) | in (fA/√Hz) | Cin (pF) | A1 | A2 | A3 | τ (ns) | optimum τ (ns) | model ENC (e) | transistor ENC (e) |
@@ -236,26 +236,32 @@ the three attempts.
 
 The startup bench ramps the supply from 0 V in 1 us and in 1 ms. start_us is the time from 90 %
 of the supply until the supply current stays within 5 % of its idle value with every start-up
-branch off, and ready_us the time until the comparator input also stays within 1 mV of its idle
-level (the project's own row, at most 10 us). The supply current settles in 6.6 to 9.7 us after
-the fast ramp. The comparator input is ready 13.0 to 20.2 us after it, because the input-branch
-source's 100 kohm gate filter settles last once the start-up branch releases. On the slow ramp the
-comparator input follows the still-rising supply at 14 to 48 mV/V, so it is ready only once the
-ramp ends, 56 to 93 us after 90 % (design note on start-up readiness). The detector model's noise resistor returns to a
-low-pass copy of the input level, so the ramps draw no current from the input through it.
+branch off, and ready_us the time from the end of the ramp until the comparator input also stays
+within 1 mV of its idle level (the project's own row, at most 10 us). The bench also prints how
+far the comparator input moves per volt of supply over the slow ramp's last 5 %
+(ramp_sensitivity_mv_v), 2.9 to 14.9 mV/V over the corners.
+
+Both rows miss. The supply current settles 19.0 to 22.8 us after the fast ramp, and the
+comparator input is ready 20.4 to 25.3 us after its end. The reference's cascode and diode nodes
+carry the source's and the source cascode's gate filters (about 90 pF through 33 kΩ and 160 pF
+through 10 kΩ), which the second supply structure enlarged, and they settle for about 20 us after
+the start-up branch releases (design note on the start-up slowed by the reference's gate
+filters). At ss_cold the current after the slow ramp had not settled by the end of the run, and
+130 us is printed as a lower bound. The detector model's noise resistor returns to a low-pass
+copy of the input level, so the ramps draw no current from the input through it.
 
 ## Crossings and mismatch
 
 `make crossings` ran start-up, stability, supply, pulse and levels at the seven crossings of
 process, passives, supply and temperature on the extracted core (doc/crossings.md, commit
-6e46511, the final cells). Every run is bounded by its deck's simulated time, so each crossing
-has every figure. Pulse and stability pass everywhere, the preamplifier holding 61 to 78 deg
-at 1 pF. The supply step moves the shaper output by 3.3 to 6.9 mV at six crossings and by 53.4 mV
-at ss transistors on best-case passives, 85 C, where the branch draws 40 % more current than at
-ss_hot and the source cascode sits 100 mV under its allowance (gm/gds 6). The start-up current
-settles 19.1 to 22.2 us after the fast ramp at every crossing. The folded cascode and the sink
-miss their windows by 1.5 to 5.0 mV at ff transistors on worst-case passives, 85 C, and at ff on
-best-case passives, 85 C, 1.08 V.
+dc77f49, whose cells are those of 7677ea8). Every run is bounded by its deck's simulated time, so
+each crossing has every figure. Pulse and stability pass everywhere, the preamplifier holding 64 to
+78 deg at 1 pF. The supply step moves the shaper output by 3.7 to 7.5 mV at six crossings and by
+47.9 mV at ss transistors on best-case passives, 85 C, where the branch draws 40 % more current
+than at ss_hot and the source cascode sits 91 mV under its allowance. The start-up current settles
+19.0 to 22.0 us after the fast ramp at every crossing. The folded cascode misses its window by 2.0
+to 7.5 mV at three fast crossings, and the sink and its cascode by 4.9 and 3.3 mV at ff
+transistors on worst-case passives, 85 C.
 
 `make mismatch` ran the settling, channel and pulse benches over 16 fixed seeds at tt, ss_hot and
 ff_cold, and the levels bench at ss_hot and ff_hot, on the extracted core (doc/mismatch.md, commit
@@ -293,14 +299,14 @@ The project's own checks (`make rules`) find no LU.b or wide-metal spacing viola
 | performance table | CI run of commit e9cd338, `signoff run signoff/opal_strip.toml` | extracted core, other blocks schematic; the model row from the model bench |
 | pulse and noise plots | CI run of commit 306a811, `signoff run signoff/opal_strip.toml` | extracted core, other blocks schematic |
 | noise model, predictions, width optimum | `make model-record`, runs of commit bab2e7b | model, fitted to the extracted core; transistor points on the extracted core |
-| operating currents | `make currents`, commit 769c2b7 | extracted core |
+| operating currents | `make currents`, commit f916b32 | extracted core |
 | linearity, spectra | `make linearity-long`, `make spectra`, commit f4d0cb1 | extracted core |
-| mismatch | `make mismatch`, commit 44fc8d5 | extracted core |
-| crossings | `make crossings`, commit 44fc8d5 | extracted core |
-| supply budget | `make supply-budget`, commit 44fc8d5 | extracted core, with ideal copies of one mechanism at a time |
-| layout checks | CI run of commit 306a811, `signoff run signoff/preamp.toml`, and `make rules` | drawn core |
+| mismatch | `make mismatch`, commit 7677ea8 | extracted core |
+| crossings | `make crossings`, commit dc77f49 (the cells of 7677ea8) | extracted core |
+| supply budget | `make supply-budget`, commit 7677ea8 | extracted core, with ideal copies of one mechanism at a time |
+| layout checks | CI run of commit 77b19b6, `signoff run signoff/preamp.toml`, and `make rules` | drawn core |
 
-The cells of the channel did not change between these commits, except that commit 896e1f0 gave the
-preamplifier periphery its wire loads and the folded cascode's n-well capacitance on fold. Those
-are capacitors, so the operating currents stand. The model, linearity and spectra records were
-not run again after it, and the channel's ENC moved by under 0.4 % at every corner.
+Commits f916b32 and 7677ea8 differ only in lowpass 2's r3 and c3 and two resistors of the
+preamplifier's reference, so the operating currents stand within a few percent. The model,
+linearity and spectra records were taken on the first supply structure (Cf of 100 fF) and were
+not run again on the present cells, so their figures describe that channel and not this one.
