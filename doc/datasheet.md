@@ -201,7 +201,7 @@ times, and the sweep's ENC at the drawn width is 0.2 % over its minimum.
 
 ## Supply rejection
 
-A 20 mV step on VDD with 1 ns edges moves the shaper output by 4.36 to 8.15 mV on the extracted
+A 20 mV step on VDD with 1 ns edges moves the shaper output by 4.41 to 8.16 mV on the extracted
 core against the 5 mV limit, so tt, ff_cold and ff_hot meet the row and ss_cold and ss_hot miss
 it (doc/supply_budget.md, `make supply-budget` on the final cells at commit 7677ea8). The step reaches the channel
 through three paths.
@@ -241,8 +241,8 @@ within 1 mV of its idle level (the project's own row, at most 10 us). The bench 
 far the comparator input moves per volt of supply over the slow ramp's last 5 %
 (ramp_sensitivity_mv_v), 2.9 to 14.9 mV/V over the corners.
 
-Both rows miss. The supply current settles 19.0 to 22.8 us after the fast ramp, and the
-comparator input is ready 20.4 to 25.3 us after its end. The reference's cascode and diode nodes
+Both rows miss. The supply current settles 18.9 to 22.7 us after the fast ramp, and the
+comparator input is ready 21.5 to 25.6 us after its end. The reference's cascode and diode nodes
 carry the source's and the source cascode's gate filters (about 90 pF through 33 kΩ and 160 pF
 through 10 kΩ), which the second supply structure enlarged, and they settle for about 20 us after
 the start-up branch releases (design note on the start-up slowed by the reference's gate
@@ -265,23 +265,23 @@ transistors on worst-case passives, 85 C.
 
 `make mismatch` ran the settling, channel and pulse benches over 16 fixed seeds at tt, ss_hot and
 ff_cold, and the levels bench at ss_hot and ff_hot, on the extracted core (doc/mismatch.md, commit
-44fc8d5).
+dfc3739, whose cells are those of 7677ea8).
 
 | corner | baseline at the comparator input, mean and sigma (mV) | worst residual (%) | comparator gain at 1 fC, mean and sigma (mV/fC) | shaper gain at 4 fC, mean and sigma (mV/fC) |
 |---|---|---|---|---|
-| tt | 143.2, 9.4 | 0.56 | 18.62, 0.16 | 21.78, 0.18 |
-| ss_hot | 162.1, 9.9 | 1.09 | 16.30, 0.14 | 19.35, 0.15 |
-| ff_cold | 131.6, 9.0 | 0.37 | 20.49, 0.18 | 23.63, 0.20 |
+| tt | 152.2, 12.6 | 0.51 | 17.67, 0.23 | 20.60, 0.26 |
+| ss_hot | 164.8, 13.2 | 0.35 | 16.25, 0.20 | 19.33, 0.22 |
+| ff_cold | 143.3, 12.3 | 0.52 | 19.07, 0.27 | 21.86, 0.30 |
 
 | corner | least level margin, mean and sigma (mV) | least sample | samples under 0 |
 |---|---|---|---|
-| ss_hot | 10.5, 4.4 | 2.8 mV, source cascode | 0 of 16 |
-| ff_hot | 2.5, 5.7 | -10.0 mV, lowpass 1 low | 5 of 16 |
+| ss_hot | -0.3, 8.2 | -16.6 mV, source cascode | 10 of 16 |
+| ff_hot | -1.8, 3.6 | -8.7 mV, sink cascode | 11 of 16 |
 
-The gain has little room for mismatch at the two ends: the comparator gain at ss_hot is 2.2
-sigma over its 16 mV/fC floor and the shaper gain at ff_cold 1.8 sigma under its 24 mV/fC ceiling
-(doc/notes/mismatch-route.md). At ff_hot lowpass 1's output at the 16 fC peak needs about 15 mV
-more room to hold at 3 sigma.
+The comparator gain at ss_hot sits 1.2 sigma over its 16 mV/fC floor, and one sample of 16 falls
+under it (15.99 mV/fC). The windows now take each device's own saturation voltage, and the
+source cascode at ss_hot and the sink cascode at ff_hot hold at the corners with 0.6 and 1.9 mV,
+well inside the mismatch spread. Both stay listed as open.
 
 ## Layout
 
