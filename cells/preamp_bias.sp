@@ -75,7 +75,8 @@ xmdcd ndc ndc vss vss sg13_lv_nmos w=0.2u l=6u
 * one finger of xm8 mirrored into xmdc: the level shift is a fixed share of the replica's vov
 
 * replica diode's standing current
-* 120 ua: its noise reaches fold through the mirror, so it is no larger than the diode's speed needs
+* about 100 ua at tt: its noise reaches fold through the mirror, so it is no larger than the
+* diode's speed needs
 xm13 m13a gfilt vdd vdd sg13_lv_pmos w=240u l=2u ng=24
 xm13c sense gcfilt m13a vdd sg13_lv_pmos w=80u l=0.25u ng=12
 

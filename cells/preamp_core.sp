@@ -19,7 +19,7 @@ xm2d sense vdd vdd vdd sg13_lv_pmos w=3000u l=0.5u ng=300
 * off, gate and source on vdd: the same overlap and drain junction that xm2c puts on fold
 xmrd sense sense vss vss sg13_lv_nmos w=40u l=0.5u ng=4
 xmrm fold sense vss vss sg13_lv_nmos w=40u l=0.5u ng=4
-* 120 ua standing, four times the 30 ua that the replica senses at 20 mv/ns; at 3 ua/um the
+* about 100 ua standing at tt, 3.6 times the 26 ua that the replica senses at 20 mv/ns; at 3 ua/um the
 * diode's 1.6 ms sets a time constant near 1 ns with the sense capacitance, so the charge leaves
 * fold within the edge instead of reaching the output first
 
