@@ -44,14 +44,14 @@ xrno vcn vn vss rppd w=1u l=131u ; 34 kohm, sink bottom vds 0.21 v at tt
 xmno vn vn vss vss sg13_lv_nmos w=16u l=8u ng=2 ; one sink unit at 5 ua, keeps the sink gates off the loop
 
 * sinks
-xms1 n1 vn vss vss sg13_lv_nmos w=16u l=8u ng=2 m=2 ; gm/id 14 (table at l=4u, same id*l/w): 256 um2 for 0.5 % pair sigma
-xmc1 ib_pre vcn n1 vss sg13_lv_nmos w=24u l=4u ng=3 m=2 ; gm/id 19 at l=4u (table): 0.21 ua/um, gain 53
-xms2 n2 vn vss vss sg13_lv_nmos w=16u l=8u ng=2 m=2 ; as xms1
-xmc2 ib_lp1 vcn n2 vss sg13_lv_nmos w=24u l=4u ng=3 m=2 ; as xmc1
-xms3 n3 vn vss vss sg13_lv_nmos w=16u l=8u ng=2 m=2 ; as xms1
-xmc3 ib_lp2 vcn n3 vss sg13_lv_nmos w=24u l=4u ng=3 m=2 ; as xmc1
-xms4 n4 vn vss vss sg13_lv_nmos w=16u l=8u ng=2 m=2 ; as xms1
-xmc4 ib_fol vcn n4 vss sg13_lv_nmos w=24u l=4u ng=3 m=2 ; as xmc1
+xms1 n1 vn vss vss sg13_lv_nmos w=160u l=8u ng=20 m=2 ; ten units of xms2: 100 ua slews the preamplifier's gate filters
+xmc1 ib_pre vcn n1 vss sg13_lv_nmos w=240u l=4u ng=30 m=2 ; ten units of xmc2
+xms2 n2 vn vss vss sg13_lv_nmos w=16u l=8u ng=2 m=2 ; gm/id 14 (table at l=4u, same id*l/w): 256 um2 for 0.5 % pair sigma
+xmc2 ib_lp1 vcn n2 vss sg13_lv_nmos w=24u l=4u ng=3 m=2 ; gm/id 19 at l=4u (table): 0.21 ua/um, gain 53
+xms3 n3 vn vss vss sg13_lv_nmos w=16u l=8u ng=2 m=2 ; as xms2
+xmc3 ib_lp2 vcn n3 vss sg13_lv_nmos w=24u l=4u ng=3 m=2 ; as xmc2
+xms4 n4 vn vss vss sg13_lv_nmos w=16u l=8u ng=2 m=2 ; as xms2
+xmc4 ib_fol vcn n4 vss sg13_lv_nmos w=24u l=4u ng=3 m=2 ; as xmc2
 
 * wire loads
 cwire_vn vn vss 5f

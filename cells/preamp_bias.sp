@@ -4,18 +4,17 @@ xm3s st g3 fold fold sg13_lv_pmos w=1u l=2u
 * start-up sense: about 0.3 ua against the 2 ua pull-down, but several ua while the fold node is high
 
 * rf level shift
-xmdc in ndc vss vss sg13_lv_nmos w=0.2u l=7u
-* about a third of a unit's replica current through rf: the output sits about 80 mv over the
-* input, which the sink and its cascode need at ff_hot; the fold reference rises with it
+xmdc in ndc vss vss sg13_lv_nmos w=0.2u l=6.3u
+* about 0.37 of a unit's replica current through rf: the output sits 70 mv over the input at tt
+* and 100 mv at ff_hot, which the sink's cascode needs there
 
 * pmos reference, self-biased cascode
-xm2r refa refc vdd vdd sg13_lv_pmos w=24u l=2u ng=2
-xm2cr refc ib refa vdd sg13_lv_pmos w=8u l=0.5u
-* 12 um fingers against xm2's 10 um: 1/208 of its width at 0.83 of its density, which lowers
+xm2r refa refc vdd vdd sg13_lv_pmos w=240u l=2u ng=20
+xm2cr refc ib refa vdd sg13_lv_pmos w=80u l=0.5u ng=10
+* 12 um fingers against xm2's 10 um: 1/20.8 of its width at 0.83 of its density, which lowers
 * the source stack's saturation voltages at the cost of 17 % of the branch current
-xrc refc ib vss rppd w=0.5u l=35.2u
-* 18.3 kohm: xm2c 50 mv over its saturation voltage at ss_hot at the 16 fc peak, and xm2 the rest,
-* about 40 mv over its own with 0.5 ms of output conductance
+xrc refc ib vss rppd w=5u l=34.2u
+* 1.78 kohm at 100 ua splits the source stack's room between xm2 and xm2c
 
 * gate filters to vdd
 xrg refc gfilt vdd rppd w=0.5u l=63u
@@ -135,12 +134,23 @@ xmpd st ns vss vss sg13_lv_nmos w=4u l=2u ng=4
 * 2 ua pull-down
 * switches that short rf and the filters until the loop regulates
 xswf out st in vss sg13_lv_nmos w=2u l=0.13u
-xinvp stb st vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* filter hold: a weak pull-up into about 2.5 pf delays the release 3.7 to 6.4 us after st falls,
+* so the gate filters settle on the reference before they are left to their resistors
+xinvp stb st vdd vdd sg13_lv_pmos w=0.15u l=10u
 xinvn stb st vss vss sg13_lv_nmos w=0.5u l=0.13u
-xswg gfilt stb refc vdd sg13_lv_pmos w=4u l=0.13u
-xswgc gcfilt stb ib vdd sg13_lv_pmos w=4u l=0.13u
-* the filter switches are pmos, because the gates they short sit near vdd while the
-* reference starts
+xcstb vdd stb vdd vdd sg13_lv_pmos w=30u l=10u ng=3
+xinv2p std stb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xinv2n std stb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xinv3p sth std vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xinv3n sth std vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* filter switches
+xswg gfilt sth refc vdd sg13_lv_pmos w=4u l=0.13u
+xswgc gcfilt sth ib vdd sg13_lv_pmos w=4u l=0.13u
+xswgcn gcfilt std ib vss sg13_lv_nmos w=4u l=0.13u
+* the cascode gate settles at 0.34 to 0.73 v, where a pmos alone is weak or off, so it gets an
+* nmos as well. xm2's gate keeps its pmos only, so no ground-referred junction sits on it
 
 * output load
 xcout out vss cap_cmim w=34.6u l=34.6u
