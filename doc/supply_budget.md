@@ -1,6 +1,6 @@
 # Supply-step budget
 
-This file is written by `python3 -m opal_strip.supply_budget` (`make supply-budget`) and is not edited by hand. It was generated on commit 7677ea8 with uncommitted changes.
+This file is written by `python3 -m opal_strip.supply_budget` (`make supply-budget`) and is not edited by hand. It was generated on commit ec9d074.
 
 Each figure is the supply bench's shaper-output shift (shift_mv, against the specification's 5 mV) on the extracted preamplifier core and the other blocks' schematics. The whole channel is run as the bench stands. In every other copy one mechanism is made ideal in a diagnostic copy of the cells written into the run folder, never into the cells, and the remaining shift is what the other mechanisms leave.
 
@@ -21,14 +21,14 @@ Holding src itself to VDD would put the whole step across xm2c, whose output con
 
 | Copy (mV) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| whole | 4.86 | 6.08 | 8.15 | 4.36 | 4.77 |
-| gate | 3.69 | 3.62 | 6.37 | 4.30 | 3.93 |
-| source | 5.43 | 6.70 | 6.65 | 6.09 | 4.91 |
-| fold | 4.62 | 6.84 | 9.92 | 4.42 | 3.60 |
-| replica | 24.17 | 24.77 | 28.42 | 26.02 | 24.33 |
-| bias | 4.86 | 6.09 | 8.18 | 4.42 | 4.78 |
-| output | 2.09 | 2.19 | 2.34 | 1.94 | 2.05 |
-| floor | 2.07 | 1.73 | 2.76 | 3.18 | 1.81 |
+| whole | 3.68 | 4.32 | 7.98 | 3.74 | 4.02 |
+| gate | 3.53 | 3.41 | 7.36 | 4.32 | 3.85 |
+| source | 5.07 | 5.19 | 5.60 | 6.14 | 4.54 |
+| fold | 3.52 | 5.23 | 9.71 | 3.97 | 2.83 |
+| replica | 23.25 | 22.81 | 28.42 | 25.63 | 23.62 |
+| bias | 3.68 | 4.33 | 7.99 | 3.90 | 4.03 |
+| output | 1.62 | 1.54 | 2.18 | 1.67 | 1.73 |
+| floor | 2.12 | 1.84 | 2.85 | 3.22 | 1.84 |
 
 ## Share of each mechanism
 
@@ -36,11 +36,11 @@ Each share is the whole channel's shift less the shift with that mechanism ideal
 
 | Mechanism (mV) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| gate | 1.17 | 2.46 | 1.78 | 0.06 | 0.84 |
-| source | -0.57 | -0.62 | 1.50 | -1.73 | -0.14 |
-| fold | 0.24 | -0.76 | -1.76 | -0.06 | 1.16 |
-| replica | -19.31 | -18.69 | -20.27 | -21.66 | -19.56 |
-| bias | 0.00 | -0.01 | -0.03 | -0.05 | -0.01 |
+| gate | 0.15 | 0.91 | 0.62 | -0.57 | 0.17 |
+| source | -1.39 | -0.87 | 2.38 | -2.40 | -0.52 |
+| fold | 0.16 | -0.91 | -1.73 | -0.23 | 1.19 |
+| replica | -19.58 | -18.49 | -20.44 | -21.89 | -19.60 |
+| bias | 0.00 | -0.01 | -0.01 | -0.15 | -0.01 |
 
 ## Input branch and fold charge
 
@@ -48,26 +48,26 @@ The branch figures are the change of the source cascode's channel current 20 ns 
 
 | Whole channel | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| branch after 20 ns (µA) | 1.04 | 1.18 | 1.56 | 0.92 | 0.95 |
-| branch after 400 ns (µA) | 7.05 | 7.71 | 9.79 | 5.32 | 6.35 |
-| src lag after 20 ns (% of the step) | 1.45 | 1.57 | 2.84 | 1.13 | 1.36 |
-| fold charge, probe (fC) | 73.47 | 78.22 | 94.67 | 60.86 | 67.38 |
-| fold charge, channel (fC) | 44.54 | 49.34 | 64.37 | 32.86 | 39.71 |
-| fold charge, capacitive (fC) | 28.92 | 28.88 | 30.30 | 28.00 | 27.67 |
-| falling edge, probe (fC) | 6.86 | 5.24 | 4.47 | 13.31 | 9.87 |
-| fold capacitance (pF) | 1.447 | 1.444 | 1.515 | 1.400 | 1.384 |
-| removed, rising edge (%) | 112.7 | 119.0 | 113.6 | 109.8 | 109.5 |
-| removed, falling edge (%) | 99.7 | 103.8 | 94.9 | 100.6 | 96.3 |
-| sensing capacitance (pF) | 1.311 | 1.362 | 1.360 | 1.249 | 1.237 |
-| diode standing current (µA) | 95.6 | 61.5 | 106.5 | 89.3 | 141.4 |
-| sensed at 20 mV/ns (µA) | 26.2 | 27.2 | 27.2 | 25.0 | 24.7 |
-| standing over sensed | 3.65 | 2.26 | 3.91 | 3.57 | 5.72 |
+| branch after 20 ns (µA) | 0.65 | 0.78 | 1.41 | 0.64 | 0.62 |
+| branch after 400 ns (µA) | 1.43 | 1.44 | 3.87 | 1.43 | 1.54 |
+| src lag after 20 ns (% of the step) | 1.45 | 1.59 | 3.67 | 1.11 | 1.38 |
+| fold charge, probe (fC) | 33.26 | 35.51 | 45.40 | 31.65 | 31.51 |
+| fold charge, channel (fC) | 4.02 | 5.60 | 13.63 | 3.44 | 3.54 |
+| fold charge, capacitive (fC) | 29.24 | 29.91 | 31.77 | 28.21 | 27.96 |
+| falling edge, probe (fC) | 33.65 | 35.72 | 47.27 | 32.53 | 32.46 |
+| fold capacitance (pF) | 1.462 | 1.496 | 1.589 | 1.411 | 1.398 |
+| removed, rising edge (%) | 103.3 | 108.1 | 98.4 | 102.8 | 100.6 |
+| removed, falling edge (%) | 105.1 | 109.9 | 99.7 | 103.3 | 101.0 |
+| sensing capacitance (pF) | 1.312 | 1.380 | 1.360 | 1.250 | 1.238 |
+| diode standing current (µA) | 101.3 | 67.6 | 114.1 | 93.6 | 148.5 |
+| sensed at 20 mV/ns (µA) | 26.2 | 27.6 | 27.2 | 25.0 | 24.8 |
+| standing over sensed | 3.86 | 2.45 | 4.19 | 3.75 | 6.00 |
 
 ## Fold-charge replica
 
 The replica rows come from the whole channel's run. The charge that the mirror (xmrm) takes out of fold over 10 ns from an edge, less its DC, is given as a share of the capacitive fold charge of the same edge. The sensing capacitance is the charge through a 0 V probe in series with the dummy (xm2d) and the sense wires to vdd, gcfilt over the same window of the rising edge, divided by the step, and the sensed current is that capacitance at 20 mV/ns. The replica must remove at least 85 % of the fold charge at every corner and on both edges, the falling edge at ss_cold being the case that checks the standing current, and the diode's standing current (xmrd) must be at least 3 times the sensed current at tt.
 
-The 40 runs took 12.1 minutes, 2 at a time on one ngspice thread each.
+The 40 runs took 7.1 minutes, 2 at a time on one ngspice thread each.
 
 ## Failures
 
