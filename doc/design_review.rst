@@ -357,10 +357,11 @@ input-branch stack holds the stack budget, the sweep of xm2 and the three record
      - high
      - Cf of 200 fF, the fold reference rebuilt from two weighted legs that follow the output's
        16 fC peak plus xm3's saturation voltage, xrc lowered, xm2c and xm3 widened and the
-       branch density lowered by 17 %. At ss_hot xm2c now holds 50 mV over its saturation
-       voltage at the 16 fC peak and xm2 about 40 mV with 0.5 mS. At ss on best-case passives, hot, the branch draws
-       40 % more current and xm2c stays 36 mV under its saturation voltage, so that crossing
-       stays open.
+       branch density lowered by 17 %. These figures were first taken from an operating point
+       that had not settled. From the settled one, xm2c holds 18 mV over its saturation voltage
+       at ss_hot at the 16 fC peak against 50 mV, and xm2 40 mV with 0.57 mS, so the levels row
+       is listed as open at ss_hot and at the crossings (design note on the levels from the
+       settled operating point).
      - levels bench with per-device windows at every corner (signoff run) and at the crossings
        (make crossings)
    * - P2
@@ -403,7 +404,79 @@ input-branch stack holds the stack budget, the sweep of xm2 and the three record
    * - P8
      - A longer xm2 slows its gate filter and the start-up.
      - low
-     - Not fixed. The start-up current now settles after about 21 µs at tt against 10 µs,
-       because the source and cascode gate filters load the reference's cascode node through
-       10 to 33 kΩ. The start-up row is listed as open.
+     - The start-up current settled after about 21 µs at tt against 10 µs, because the
+       reference slewed the source and cascode gate filters with 10 µA. Fixed by the reference
+       at 100 µA with a timed hold on the filter switches (Q1 to Q7 below).
      - startup bench at every corner (signoff run) and crossing (make crossings)
+
+Review of the preamplifier reference at 100 µA
+----------------------------------------------
+
+The bias block's preamplifier output was raised from 10 µA to 100 µA and the preamplifier's start-up
+got a timed hold on its filter switches, which changes the plan's ports and budget, so the
+specification and the changed plan went to one reviewer, who worked by hand. The severities are the
+reviewer's own. The design note on the reference current for start-up holds the variants that were
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The plan's power table leaves out the new reference, so with the fold replica the total
+       reaches 4 mW.
+     - serious
+     - The replica is already in the cells and inside the measured figure. The power bench gives
+       3.61 mW at tt with the new reference (signoff run on a clean clone of commit 281ea77). The plan's as-built table is older than both.
+     - power bench at every corner (signoff run)
+   * - Q2
+     - An NMOS half of the switch on xm2's gate puts a ground-referred junction and overlap on a
+       node that must follow VDD (estimate 2 to 6 mV at the shaper).
+     - serious
+     - Dropped. xm2's gate keeps its PMOS switch only, whose junctions sit in the n-well on VDD.
+       The NMOS stays on the cascode's gate, whose 160 pF dilutes it and which reaches the branch
+       only through xm2's output conductance.
+     - supply bench at every corner (signoff run) and crossing (make crossings)
+   * - Q3
+     - Both halves of the CMOS switch may be near threshold at ss_cold, so the switch cannot
+       beat the filter resistor.
+     - moderate
+     - Not measured as a resistance. The start-up current settles within 5 % at every corner and
+       crossing, which it cannot while the cascode's gate is left to its 10 kΩ filter.
+     - startup bench at every corner (signoff run) and crossing (make crossings)
+   * - Q4
+     - A fixed 2 µs hold may open mid-slew at the slow corners, and its spread is not given.
+     - moderate
+     - The hold is a weak pull-up into a MOS capacitor followed by two inverters, and opens 3.7
+       µs (tt) to 6.4 µs (ss_hot) after the start-up signal falls, on the startup bench's fast
+       ramp. It does not track C/I. A longer hold was tried and kept the switches partly on past
+       the end of the bench's run, so it was not used.
+     - startup bench at every corner (signoff run) and crossing (make crossings)
+   * - Q5
+     - The filter resistor's noise is not budgeted, and the plan's argument that the
+       reference's noise share is unchanged is wrong (it falls tenfold).
+     - moderate
+     - Agreed on the argument, which the design note now states correctly. In the per-device
+       noise listing at tt, xrg carries 0.6 % of the output noise power and the reference's
+       devices less than 0.1 %.
+     - noise bench at every corner (signoff run), per-device listing
+   * - Q6
+     - A fast supply collapse drives the cascode's filtered gate under ground, which
+       forward-biases the new NMOS switch's junction, and a short drop-out may not re-arm the
+       hold.
+     - moderate
+     - Not run. The hold's capacitor is discharged through the inverter's NMOS whenever the
+       start-up signal rises, so it re-arms with the start-up branch. No bench drops the supply
+       and restores it.
+     - none
+   * - Q7
+     - The mirror ratio of 1:20 gives 2.0 mA, not the 2.48 mA that the plan lists as built.
+     - minor
+     - The reference is 1/20.8 of xm2's width at 0.83 of its density. The currents record gives
+       xm2's current at every corner.
+     - make currents

@@ -13,7 +13,7 @@ and every channel bench runs on its extracted netlist.
  strip ──┬── preamp ──── pz ──── Rd ──> lowpass 1 ──> lowpass 2 ──> follower ──> comparator
   10 pF ─┘  Cf ∥ Rf   Cpz ∥ Rpz          (inverting)    (inverting)    NMOS        (100 fF)
   1 nA      boosted sink and folded cascode   ^ resistor level sinks
-              └──────────── 10 uA sinks from the constant-gm bias ────────────┘
+              └──────── 10 and 100 uA sinks from the constant-gm bias ────────┘
 ```
 
 Rf and the Rpz units are repeated instances of one linear-region NMOS on one gate voltage, taken
@@ -21,7 +21,9 @@ from a replica whose source sits at the input level, so the pole-zero cancellati
 process, supply and temperature with no trim. Five Rpz units match five Cpz units. The output
 sink and the folded cascode are gain-boosted, which holds A0·Cf/Ctot above 50 at every corner,
 and the folded cascode's booster follows a ground-referred reference whose temperature
-coefficient keeps room above the 16 fC peak and under the input-branch source. The
+coefficient keeps room above the 16 fC peak and under the input-branch source at four of the
+five corners; at ss_hot the source cascode keeps 18 mV of the 50 mV over its saturation voltage
+that the project asks for. The
 input-branch source and its cascode have their gates filtered to VDD by MIM and by MOS
 capacitors in an n-well on VDD, and a replica of the cascode's fingers takes the supply edge's
 charge out of the fold node. The rows that are not met yet are listed in signoff/pending with
@@ -37,34 +39,37 @@ transistors' ENC. doc/datasheet.md is the reference manual.
 The preamplifier core is drawn and extracted, and every channel figure below is taken with its
 extracted netlist (Magic's extraction, its parallel fingers merged by layout/fingers.py), with
 the other blocks simulated from their schematics. The table is spec/table.md as
-`signoff run signoff/opal_strip.toml` wrote it in the CI run (`bash .ci/run`) of 2026-12-24 on a
-clean clone of commit e9cd338, which ended in SIGNOFF OPEN. signoff words each status "on the
-schematic" because the configuration is of kind models. In the same run signoff/preamp.toml,
-the drawn core alone, ended in SIGNOFF PASS with DRC clean, LVS matched and its layout fault
-caught. Only SIGNOFF PASS is signed off. Rows that are not met stand in signoff/pending with
-their reasons.
+`signoff run signoff/opal_strip.toml` wrote it on 2026-12-25 on a clean clone of commit 281ea77,
+whose cells and benches are those of this commit. That run ended in SIGNOFF FAIL because its
+signoff/pending still listed the start-up rows, which it met, and did not list the levels row;
+the list was brought up to date from it. signoff words each status "on the schematic" because
+the configuration is of kind models. On the same clone signoff/preamp.toml, the drawn core
+alone, ended in SIGNOFF PASS with DRC clean, LVS matched and its layout fault caught. Only
+SIGNOFF PASS is signed off. Rows that are not met
+stand in signoff/pending with their reasons: the supply step at ss_hot, the levels row at ss_hot,
+the input device's noise share, one planted fault, and the crossings and mismatch records.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| equivalent noise charge at 10 pF and 25 ns, extracted core: .noise integrated at the shaper output over the peak response to one electron | at most 1000 | 677.71 | e rms | ff_hot | 571.09 | 677.71 | met on the schematic |
-| stretch goal, extracted core, typical corner | at most 750 | 611.26 | e rms | tt | 611.26 | 611.26 | met on the schematic (stretch) |
-| peaking time, 25 ns within 25% | at least 18.75, at most 31.25 | 19.451 | ns | ff_cold | 19.451 | 27.906 | met on the schematic |
-| gain at the shaper output, 20 mV/fC within 20% | at least 16, at most 24 | 23.582 | mV/fC | ff_cold | 19.322 | 23.582 | met on the schematic |
-| integral nonlinearity over 0 to 16 fC, as a share of full scale | at most 2 | 0.42365 | % | ff_hot | 0.04526 | 0.42365 | met on the schematic |
-| shaper output moved by a 20 mV supply step with 1 ns edges (5 mV is 0.25 fC) | at most 5 | 59.107 | mV | ss_hot | 22.114 | 59.107 | missed on the schematic |
-| after 16 fC, distance from baseline 175 ns after the charge arrives, as a share of the peak | at most 2 | 0.49091 | % | ss_hot | 0.05532 | 0.49091 | met on the schematic |
-| the same over fixed-seed mismatch samples, since the pole-zero cancellation rests on matching | at most 2 | 0.55838 | % | tt sample 2 | 0.018204 | 0.55838 | met on the schematic |
-| whole channel, idle | at most 4 | 3.8479 | mW | tt | 3.8479 | 3.8479 | met on the schematic |
-| whole channel on transistors: every hit's peak at the comparator input over its charge | at least 16, at most 24 | 18.607 | mV/fC | tt | 18.607 | 18.733 | met on the schematic |
-| whole channel on transistors at every corner | at least 16, at most 24 | 16.308 | mV/fC | ss_hot | 16.308 | 20.621 | met on the schematic |
-| phase margin of every feedback loop | at least 45 | 52.62 | deg | ss_hot | 52.62 | 107.59 | met on the schematic |
-| self-biased generator: time from the supply reaching 90% until the channel's current settles | at most 10 | 9.6955 | us | ss_hot | 0 | 9.6955 | met on the schematic |
-| model ENC against transistor ENC at each corner | at most 10 | 1.0588 | % | ss_cold | 0.30899 | 1.0588 | met on the schematic |
-| ENC at the chosen input width over the minimum of a width sweep at fixed input-branch current | at most 3 | 0.4336 | % | tt | 0.4336 | 0.4336 | met on the schematic |
-| every listed node's distance to the edge of its window, idle and at the 16 fC peak (the project's own row) | at least 0 | 2.4848 | mV | ff_hot | 2.4848 | 805.61 | met on the schematic |
-| time from the supply reaching 90% until the comparator input stays within 1 mV of its idle level, every start-up branch off (the project's own row) | at most 10 | 93.035 | us | ss_hot | 13.021 | 93.035 | missed on the schematic |
-| the input device's share of the output noise power (the project's own row) | at least 50 | 24.827 | % | ss_hot | 24.827 | 27.129 | missed on the schematic |
-| the preamplifier's mid-band loop gain A0·Cf/Ctot at 10 pF | at least 50 | 59.058 |  | ff_hot | 59.058 | 116.83 | met on the schematic |
+| equivalent noise charge at 10 pF and 25 ns, extracted core: .noise integrated at the shaper output over the peak response to one electron | at most 1000 | 782.12 | e rms | ff_hot | 641.17 | 782.12 | met on the schematic |
+| stretch goal, extracted core, typical corner | at most 750 | 694.65 | e rms | tt | 694.65 | 694.65 | met on the schematic (stretch) |
+| peaking time, 25 ns within 25% | at least 18.75, at most 31.25 | 29.786 | ns | ss_cold | 20.875 | 29.786 | met on the schematic |
+| gain at the shaper output, 20 mV/fC within 20% | at least 16, at most 24 | 22.155 | mV/fC | ff_cold | 19.339 | 22.155 | met on the schematic |
+| integral nonlinearity over 0 to 16 fC, as a share of full scale | at most 2 | 0.11781 | % | ff_hot | 0.028538 | 0.11781 | met on the schematic |
+| shaper output moved by a 20 mV supply step with 1 ns edges (5 mV is 0.25 fC) | at most 5 | 7.9813 | mV | ss_hot | 3.678 | 7.9813 | missed on the schematic |
+| after 16 fC, distance from baseline 175 ns after the charge arrives, as a share of the peak | at most 2 | 0.19383 | % | ff_cold | 0.035682 | 0.19383 | met on the schematic |
+| the same over fixed-seed mismatch samples, since the pole-zero cancellation rests on matching | at most 2 | 0.47821 | % | tt sample 1 | 0.037392 | 0.47821 | met on the schematic |
+| whole channel, idle | at most 4 | 3.6124 | mW | tt | 3.6124 | 3.6124 | met on the schematic |
+| whole channel on transistors: every hit's peak at the comparator input over its charge | at least 16, at most 24 | 17.967 | mV/fC | tt | 17.967 | 18.038 | met on the schematic |
+| whole channel on transistors at every corner | at least 16, at most 24 | 16.556 | mV/fC | ss_hot | 16.556 | 19.344 | met on the schematic |
+| phase margin of every feedback loop | at least 45 | 56.737 | deg | ff_cold | 56.737 | 110.68 | met on the schematic |
+| self-biased generator: time from the supply reaching 90% until the channel's current settles | at most 10 | 5.7355 | us | ss_hot | 0 | 5.7355 | met on the schematic |
+| model ENC against transistor ENC at each corner | at most 10 | 1.1673 | % | ss_hot | 0.96672 | 1.1673 | met on the schematic |
+| ENC at the chosen input width over the minimum of a width sweep at fixed input-branch current | at most 3 | 0 | % | tt | 0 | 0 | met on the schematic |
+| every preamplifier core device's Vds over its own saturation voltage (the source cascode 50 mV over it) and every amplifier output's distance to the rails, idle and at the 16 fC peak (the project's own row) | at least 0 | -31.84 | mV | ss_hot | -31.84 | 712.05 | missed on the schematic |
+| time from the end of the supply ramp until the comparator input stays within 1 mV of its idle level, every start-up branch off (the project's own row) | at most 10 | 9.863 | us | ss_hot | 0 | 9.863 | met on the schematic |
+| the input device's share of the output noise power (the project's own row) | at least 50 | 21.723 | % | ss_cold | 21.723 | 23.109 | missed on the schematic |
+| the preamplifier's mid-band loop gain A0·Cf/Ctot at 10 pF | at least 50 | 134.13 |  | ff_hot | 134.13 | 218.39 | met on the schematic |
 
 ## Set-up and use
 

@@ -13,7 +13,7 @@ filters, start-up, shaper, follower and bias generator are simulated from their 
 | port | direction | description |
 |---|---|---|
 | in | input | strip electrode; DC level is the input device's Vgs (0.23 to 0.36 V over the corners) |
-| out | output | follower output into the comparator input (100 fF); baseline 145 mV at tt, 133 mV at ff_cold and 165 mV at ss_hot, sigma 9 to 10 mV over mismatch (`make mismatch` on the extracted core) |
+| out | output | follower output into the comparator input (100 fF); baseline 153 mV at tt, 146 mV at ff_cold and 164 mV at ss_hot, sigma 10 to 12 mV over mismatch (`make mismatch` on the extracted core) |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | substrate and signal ground |
 
@@ -35,72 +35,88 @@ filters, start-up, shaper, follower and bias generator are simulated from their 
 | preamplifier periphery | cells/preamp_bias.sp | PMOS and NMOS references with MIM and MOS gate filters to VDD, the fold-node reference of two weighted legs and its booster, the replica diode's standing current, the output-sink booster, the Rf level shift, start-up switches |
 | low-pass stages | cells/lowpass1.sp, cells/lowpass2.sp, cells/amp.sp | inverting RC stages with resistor level sinks and cascoded amplifier inputs; stage gains 12.6 and 1.73 |
 | follower | cells/follower.sp | NMOS source follower, 30 uA |
-| bias | cells/bias.sp | constant-gm generator on rppd with start-up, four 10 uA cascoded sinks |
+| bias | cells/bias.sp | constant-gm generator on rppd with start-up, cascoded sinks of 10 uA for the shaper and follower and 100 uA for the preamplifier's reference |
 
 The output sink's cascode and the folded cascode are gain-boosted, so the preamplifier's
-A0·Cf/Ctot is 61 to 124 over the corners. Its open-loop gain has its dominant pole near 300 kHz,
+A0·Cf/Ctot is 134 to 218 over the corners. Its open-loop gain has its dominant pole near 300 kHz,
 so in the shaper's band (3 to 10 MHz) the loop gain is 2 to 7, and the preamplifier's rise is
-part of the peaking time. The whole channel draws 3.85 mW at tt (CI run of commit e9cd338).
+part of the peaking time. The whole channel draws 3.61 mW at tt (`signoff run` on a clean clone
+of commit 281ea77).
+
+The preamplifier's PMOS reference runs at 100 µA, 1/20.8 of the input-branch source's width,
+so that it charges the source's and the source cascode's gate filters within microseconds of
+start-up. The switches that short those filters' resistors stay closed for 3.7 µs (tt) to
+6.4 µs (ss_hot) after the start-up signal falls, timed by a weak pull-up into a MOS capacitor and
+two inverters, and then open on one edge.
 
 ### Operating currents
 
-The main branch currents at the operating point, idle, from `make currents` (doc/currents.md, commit f916b32,
-an operating point of the channel at each corner with the extracted core):
+The main branch currents at the operating point, idle, from `make currents` (doc/currents.md,
+generated on commit ec9d074, whose cells are those of 281ea77; an operating point of the channel
+at each corner with the extracted core):
 
 | block | branch | device | tt (µA) | ss_cold (µA) | ff_hot (µA) |
 |---|---|---|---|---|---|
-| preamplifier core | input device | xm1 | 1377 | 833 | 2096 |
-| preamplifier core | input-branch source | xm2 | 1877 | 1172 | 2813 |
-| preamplifier core | folded cascode and output sink | xm3, xm4 | 392 | 272 | 556 |
-| preamplifier periphery | fold booster, tail and follower | xb3t, xb3s | 33, 30 | 21, 19 | 48, 46 |
-| preamplifier periphery | sink booster | xb4 | 15 | 9 | 23 |
-| preamplifier periphery | input cascode gate reference | xm1cr | 79 | 50 | 117 |
+| preamplifier core | input device | xm1 | 1555.6 | 1017.1 | 2294.9 |
+| preamplifier core | input-branch source | xm2 | 2116.1 | 1422.8 | 3080.7 |
+| preamplifier core | folded cascode and output sink | xm3, xm4 | 438.6 | 323.7 | 609.4 |
+| preamplifier periphery | fold booster tail | xb3t | 36.7 | 25.7 | 53.2 |
+| preamplifier periphery | fold booster follower | xb3s | 33.8 | 23.0 | 50.4 |
+| preamplifier periphery | sink booster | xb4 | 16.9 | 11.2 | 24.6 |
+| preamplifier periphery | input cascode gate reference | xm1cr | 84.5 | 56.3 | 124.0 |
 | bias | output branch | xmpo | 5.1 | 3.6 | 7.3 |
-| lowpass 1 and 2 | amplifier input and output stage, each | xm1, xm7 | 59 to 63 | 38 to 41 | 84 to 93 |
-| follower | source follower | xmf | 28 | 17 | 43 |
-| channel | supply | VDD | 2652 | 1673 | 3961 |
+| lowpass 1 | amplifier input | xm1 | 59.0 | 39.6 | 83.8 |
+| lowpass 2 | amplifier input | xm1 | 59.7 | 40.4 | 84.7 |
+| follower | source follower | xmf | 27.9 | 17.1 | 43.5 |
+| channel | supply | VDD | 3014.2 | 2017.7 | 4397.8 |
 
 The difference between xm2 and xm1 flows down the folded cascode. The currents follow the
 constant-gm reference, so they rise from the slow cold corner to the fast hot one by a factor of
-2.4. The fold-charge replica's diode draws another 61 to 141 µA (doc/supply_budget.md).
+about 2.2. The fold-charge replica's diode draws another 68 to 149 µA (doc/supply_budget.md).
 
 ## Performance
 
-The figures are from spec/values.csv of the CI run on a clean clone of commit e9cd338 on
-2026-12-24 (`bash .ci/run`, which ran `signoff run signoff/opal_strip.toml`), on the extracted
-core, at the five corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C),
-ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), with worst-case passives at the slow corners
-and best-case ones at the fast corners. signoff labels its rows "on the schematic" because the
-configuration is of kind models, but its netlists folder shows the project's extraction of
-preamp_core in every run. ENC is the .noise estimate: the output noise integrated from 1 kHz to
-1 GHz over the peak response to one electron. Missed rows are listed in signoff/pending.
+The figures are from spec/values.csv of `signoff run signoff/opal_strip.toml` on a clean clone of
+commit 281ea77 on 2026-12-25, whose cells and benches are those of this datasheet, on the
+extracted core, at the five corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
+85 C), ff_cold (1.32 V, -20 C) and ff_hot (1.32 V, 85 C), with worst-case passives at the slow
+corners and best-case ones at the fast corners. signoff labels its rows "on the schematic"
+because the configuration is of kind models, but its netlists folder shows the project's
+extraction of preamp_core in every run. ENC is the .noise estimate: the output noise integrated
+from 1 kHz to 1 GHz over the peak response to one electron. Missed rows are listed in
+signoff/pending.
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
-| ENC at 10 pF, 25 ns | at most 1000 e rms | 611 | 678 | ff_hot |
-| peaking time | 18.75 to 31.25 ns | 23.3 | 19.5 and 27.9 | ff_cold, ss_hot |
-| gain at the shaper output | 16 to 24 mV/fC | 21.7 | 19.3 and 23.6 | ss_hot, ff_cold |
-| gain at the comparator input | 16 to 24 mV/fC | 18.6 | 16.3 and 20.6 | ss_hot, ff_cold |
-| integral nonlinearity, 0 to 16 fC | at most 2 % | 0.07 | 0.42 | ff_hot |
-| 20 mV supply step at the shaper output | at most 5 mV | 25.7 | 59.1 | ss_hot (missed) |
-| residual 175 ns after 16 fC | at most 2 % | 0.06 | 0.49 | ss_hot |
-| residual over 16 mismatch samples at tt | at most 2 % | | 0.56 | sample 2 |
-| power | at most 4 mW | 3.85 | | |
-| phase margin, every loop | at least 45 deg | 57.5 | 52.6 | ss_hot, preamplifier at 1 pF |
-| start-up after 90 % of the supply | at most 10 us | 8.5 | 9.7 | ss_hot, 1 us ramp |
-| comparator input ready after 90 % of the supply (the project's own row) | at most 10 us | 16.9 | 93.0 | ss_hot, 1 ms ramp (missed) |
-| ENC at the chosen input width over the sweep's minimum | at most 3 % | 0.43 | | |
-| model ENC against transistor ENC at 10 pF | at most 10 % | 0.52 | 1.06 | ss_cold |
-| A0·Cf/Ctot (the project's own row) | at least 50 | 91 | 59 | ff_hot |
-| window margins, idle and at 16 fC (the project's own row) | at least 0 mV | 21 | 2.5 | ff_hot, lowpass 1 low |
-| input device's share of output noise (the project's own row) | at least 50 % | 26.5 | 24.8 | ss_hot (missed) |
+| ENC at 10 pF, 25 ns | at most 1000 e rms | 695 | 782 | ff_hot |
+| peaking time | 18.75 to 31.25 ns | 24.8 | 20.9 and 29.8 | ff_cold, ss_cold |
+| gain at the shaper output | 16 to 24 mV/fC | 20.9 | 19.3 and 22.2 | ss_cold, ff_cold |
+| gain at the comparator input | 16 to 24 mV/fC | 18.0 | 16.6 and 19.3 | ss_hot, ff_cold |
+| integral nonlinearity, 0 to 16 fC | at most 2 % | 0.05 | 0.12 | ff_hot |
+| 20 mV supply step at the shaper output | at most 5 mV | 3.68 | 7.98 | ss_hot (missed) |
+| residual 175 ns after 16 fC | at most 2 % | 0.17 | 0.19 | ff_cold |
+| residual over 16 mismatch samples at tt | at most 2 % | | 0.48 | sample 1 |
+| power | at most 4 mW | 3.61 | | |
+| phase margin, every loop | at least 45 deg | 62.5 | 56.7 | ff_cold, lowpass 2 |
+| phase margin, preamplifier at a 1 pF strip | at least 45 deg | 72.9 | 67.9 | ss_hot |
+| start-up after 90 % of the supply | at most 10 us | 4.5 | 5.7 | ss_hot, 1 us ramp |
+| comparator input ready after the end of the ramp (the project's own row) | at most 10 us | 7.9 | 9.9 | ss_hot, 1 us ramp |
+| ENC at the chosen input width over the sweep's minimum | at most 3 % | 0.0 | | |
+| model ENC against transistor ENC at 10 pF | at most 10 % | 1.02 | 1.17 | ss_hot |
+| A0·Cf/Ctot (the project's own row) | at least 50 | 173 | 134 | ff_hot |
+| window margins, idle and at 16 fC (the project's own row) | at least 0 mV | 8.6 | -31.8 | ss_hot, source cascode (missed) |
+| input device's share of output noise (the project's own row) | at least 50 % | 22.8 | 21.7 | ss_cold (missed) |
 
-The drawn core alone (signoff/preamp.toml, kind analog) passes DRC and LVS and holds its output
-step per fC within the project's 7 to 10.5 mV/fC at every corner in the same run. The same run
-applied the two planted circuit faults to copies of the cells and caught both: the bias
-generator's start-up device left out fails the start-up row, and lowpass 1's r1 drawn a decade
-short fails the ENC row. The model bench, run with `signoff sim` at tt on a copy with that fault,
-gave 1142 e and a fitted parallel noise of 842 fA/√Hz against 253 fA/√Hz without it.
+The preamplifier at a 1 pF strip is one of the four loops of the phase-margin row, listed on
+its own line because it is the case that the output's 1.8 pF load is there for.
+
+The drawn core alone (signoff/preamp.toml, kind analog) ended in SIGNOFF PASS in a
+`signoff run signoff/preamp.toml` on the same clone: DRC clean, LVS matched, its layout fault
+caught, and its output step per fC 4.18 to 4.97 mV/fC against the project's 3.5 to 5.25. The run of signoff/opal_strip.toml applied
+the two planted circuit faults to copies of the cells: the bias generator's start-up device left
+out fails the start-up row (130 us at tt against 10 us), so it is caught; lowpass 1's r1 drawn a
+decade short raises ENC to 1383 to 1650 e at four corners, but at ss_cold the noise bench's post
+stops with an error, so signoff does not count it as caught and it stays in signoff/pending.
 
 ![4 fC pulse at the shaper output at every corner](pulse.png)
 
@@ -130,19 +146,20 @@ not been traced.
 ## Noise by device
 
 The noise bench lists each device's share of the output noise power (noise_shares.txt in each
-run folder). At tt and ss_hot in the CI run of commit e9cd338:
+run folder). At tt and ss_hot in the signoff run of commit 281ea77:
 
 | source | tt share | tt ENC | ss_hot share | ss_hot ENC |
 |---|---|---|---|---|
-| input-branch source xm2 | 37.9 % | 376 e | 36.2 % | 403 e |
-| input device xm1 | 26.5 % | 314 e | 24.8 % | 334 e |
-| output sink xm4 | 6.7 % | 158 e | 6.0 % | 164 e |
-| NMOS reference diode xm4r | 5.3 % | 141 e | 4.5 % | 141 e |
-| preamplifier core, all devices | 74.0 % | 526 e | 69.7 % | 560 e |
-| preamplifier periphery | 16.5 % | 248 e | 19.6 % | 297 e |
-| lowpass 1 | 5.5 % | 143 e | 6.2 % | 167 e |
-| lowpass 2 | 3.3 % | 111 e | 4.0 % | 134 e |
-| total | 100 % | 611 e | 100 % | 670 e |
+| input-branch source xm2 | 35.0 % | 411 e | 34.6 % | 437 e |
+| input device xm1 | 22.8 % | 331 e | 22.5 % | 353 e |
+| output sink xm4 | 6.1 % | 172 e | 5.8 % | 179 e |
+| NMOS reference diode xm4r | 4.4 % | 146 e | 4.2 % | 152 e |
+| replica diode's standing current xm13 | 3.4 % | 127 e | 3.2 % | 133 e |
+| preamplifier core, all devices | 70.3 % | 582 e | 68.9 % | 618 e |
+| preamplifier periphery | 17.5 % | 290 e | 17.9 % | 315 e |
+| lowpass 1 | 7.5 % | 190 e | 7.9 % | 209 e |
+| lowpass 2 | 4.6 % | 149 e | 5.1 % | 168 e |
+| total | 100 % | 695 e | 100 % | 744 e |
 
 The input-branch source is the largest source, and the next change of the noise design is there
 (doc/notes/input-noise-share.md).
@@ -201,36 +218,38 @@ times, and the sweep's ENC at the drawn width is 0.2 % over its minimum.
 
 ## Supply rejection
 
-A 20 mV step on VDD with 1 ns edges moves the shaper output by 4.41 to 8.16 mV on the extracted
-core against the 5 mV limit, so tt, ff_cold and ff_hot meet the row and ss_cold and ss_hot miss
-it (doc/supply_budget.md, `make supply-budget` on the final cells at commit 7677ea8). The step reaches the channel
-through three paths.
+A 20 mV step on VDD with 1 ns edges moves the shaper output by 3.68 to 7.98 mV on the extracted
+core against the 5 mV limit, so tt, ss_cold, ff_cold and ff_hot meet the row and ss_hot misses it
+(signoff run of commit 281ea77; doc/supply_budget.md, `make supply-budget` on the same cells,
+generated on commit ec9d074). The step reaches the channel through three paths.
 
 - The lag of src behind VDD, which xm2's output conductance turns into branch current. xm2c's
   gate is held to VDD by about 150 pF of MOS capacitance in an n-well on VDD, and src lags 1.1 to
-  2.8 % of the step 20 ns after the edge. xm2's own gate follows src through its gate-drain
-  capacitance, which makes the larger part of the branch change at ss_hot.
-- The charge that the edge pushes into the fold node through xm2c's drain (about 29 fC). A replica
-  of xm2c's fingers senses dVDD/dt into a diode at 95 to 141 µA, and its mirror takes 94 to 119 %
-  of that charge out of fold. Without the replica the shift is 24 to 28 mV.
-- The shaper, follower and bias alone, 1.94 to 2.34 mV with the preamplifier output held, which
+  3.7 % of the step 20 ns after the edge, the most at ss_hot, where xm2c sits under the 50 mV
+  over its saturation voltage that the levels row asks for.
+- The charge that the edge pushes into the fold node through xm2c's drain (28 to 32 fC). A
+  replica of xm2c's fingers senses dVDD/dt into a diode standing at 68 to 149 µA, and its mirror
+  takes 98 to 110 % of that charge out of fold. Without the replica the shift is 23 to 28 mV.
+- The shaper, follower and bias alone, 1.54 to 2.18 mV with the preamplifier output held, which
   is worth twice the charge since Cf is 200 fF.
 
 | copy (mV) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| whole channel | 4.86 | 6.08 | 8.15 | 4.36 | 4.77 |
-| source cascode's gate ideal | 3.69 | 3.62 | 6.37 | 4.30 | 3.93 |
-| src's lag without effect on xm2 | 5.43 | 6.70 | 6.65 | 6.09 | 4.91 |
-| fold charge removed ideally | 4.62 | 6.84 | 9.92 | 4.42 | 3.60 |
-| replica removed | 24.17 | 24.77 | 28.42 | 26.02 | 24.33 |
-| preamplifier output held | 2.09 | 2.19 | 2.34 | 1.94 | 2.05 |
-| every preamplifier mechanism ideal | 2.07 | 1.73 | 2.76 | 3.18 | 1.81 |
+| whole channel | 3.68 | 4.32 | 7.98 | 3.74 | 4.02 |
+| source cascode's gate ideal | 3.53 | 3.41 | 7.36 | 4.32 | 3.85 |
+| src's lag without effect on xm2 | 5.07 | 5.19 | 5.60 | 6.14 | 4.54 |
+| fold charge removed ideally | 3.52 | 5.23 | 9.71 | 3.97 | 2.83 |
+| replica removed | 23.25 | 22.81 | 28.42 | 25.63 | 23.62 |
+| bias generator on an ideal supply | 3.68 | 4.33 | 7.99 | 3.90 | 4.03 |
+| preamplifier output held | 1.62 | 1.54 | 2.18 | 1.67 | 1.73 |
+| every preamplifier mechanism ideal | 2.12 | 1.84 | 2.85 | 3.22 | 1.84 |
 
-The stack at 1.08 V bounds the rest. xm2 sits 42 mV over its saturation voltage at ss_hot, where
-its output conductance is 0.50 mS against the 0.4 mS it reaches at 0.28 V, and the room that
-would take it there went to xm2c, which holds 64 mV over its own. The design note on room in the
-input-branch stack gives the stack at the slow corners before and after, the sweep of xm2 and
-the three attempts.
+The stack at 1.08 V bounds the rest. At ss_hot xm2 sits 40 mV over its saturation voltage with
+0.56 mS of output conductance, and xm2c 18 mV over its own at the 16 fC peak. A diagnostic copy
+with the fold node held 40 mV lower at ss_hot gave 5.76 mV, so xm2c's room is worth about 2.2 mV
+there and the row still misses with it. The design notes on room in the input-branch stack and
+on the levels from the settled operating point give the stack at the slow corners, the sweep of
+xm2 and the attempts.
 
 ## Start-up
 
@@ -239,74 +258,78 @@ of the supply until the supply current stays within 5 % of its idle value with e
 branch off, and ready_us the time from the end of the ramp until the comparator input also stays
 within 1 mV of its idle level (the project's own row, at most 10 us). The bench also prints how
 far the comparator input moves per volt of supply over the slow ramp's last 5 %
-(ramp_sensitivity_mv_v), 2.9 to 14.9 mV/V over the corners.
+(ramp_sensitivity_mv_v), 2.2 to 15.4 mV/V over the corners.
 
-Both rows miss. The supply current settles 18.9 to 22.7 us after the fast ramp, and the
-comparator input is ready 21.5 to 25.6 us after its end. The reference's cascode and diode nodes
-carry the source's and the source cascode's gate filters (about 90 pF through 33 kΩ and 160 pF
-through 10 kΩ), which the second supply structure enlarged, and they settle for about 20 us after
-the start-up branch releases (design note on the start-up slowed by the reference's gate
-filters). At ss_cold the current after the slow ramp had not settled by the end of the run, and
-130 us is printed as a lower bound. The detector model's noise resistor returns to a low-pass
-copy of the input level, so the ramps draw no current from the input through it.
+In the signoff run of commit 281ea77 the supply current settles 3.7 to 5.7 us after 90 % of the
+fast ramp, and the comparator input is ready 7.0 to 9.9 us after its end, the slow corners
+being the tightest. After the 1 ms ramp both have settled by the end of the ramp at every
+corner. What remains of the readiness time is the preamplifier output's level shift building up
+across Rf after the start-up switch opens (design note on the reference current for start-up).
+The detector model's noise resistor returns to a low-pass copy of the input level, so the ramps
+draw no current from the input through it.
 
 ## Crossings and mismatch
 
 `make crossings` ran start-up, stability, supply, pulse and levels at the seven crossings of
-process, passives, supply and temperature on the extracted core (doc/crossings.md, commit
-dc77f49, whose cells are those of 7677ea8). Every run is bounded by its deck's simulated time, so
-each crossing has every figure. Pulse and stability pass everywhere, the preamplifier holding 64 to
-78 deg at 1 pF. The supply step moves the shaper output by 3.7 to 7.5 mV at six crossings and by
-47.9 mV at ss transistors on best-case passives, 85 C, where the branch draws 40 % more current
-than at ss_hot and the source cascode sits 91 mV under its allowance. The start-up current settles
-19.0 to 22.0 us after the fast ramp at every crossing. The folded cascode misses its window by 2.0
-to 7.5 mV at three fast crossings, and the sink and its cascode by 4.9 and 3.3 mV at ff
-transistors on worst-case passives, 85 C.
+process, passives, supply and temperature on the extracted core (doc/crossings.md, generated on
+commit ec9d074, whose cells are those of 281ea77). Every run is bounded by its deck's simulated
+time, so each crossing has every figure. Pulse and stability pass everywhere, the preamplifier
+holding 51.9 to 76.4 deg at 1 pF. The start-up current settles 4.1 to 6.5 us after the fast
+ramp at every crossing, and the comparator input is ready 7.9 to 9.3 us after it except at ss
+transistors on best-case passives, -20 C (11.5 us). The supply step moves the shaper output by
+2.4 to 3.9 mV at four crossings, 6.7 and 6.9 mV at ss on best-case passives, cold and ff on
+best-case passives, 85 C, 1.08 V, and 61.0 mV at ss transistors on best-case passives, 85 C,
+where the branch draws a third more current than at ss_hot and the source cascode sits 105 mV
+under its window. The folded cascode misses its window by 0.3 mV at ff on best-case passives,
+85 C, 1.08 V, and the sink and its cascode by 2.3 and 4.4 mV at ff transistors on worst-case
+passives, 85 C.
 
 `make mismatch` ran the settling, channel and pulse benches over 16 fixed seeds at tt, ss_hot and
-ff_cold, and the levels bench at ss_hot and ff_hot, on the extracted core (doc/mismatch.md, commit
-dfc3739, whose cells are those of 7677ea8).
+ff_cold, and the levels bench at ss_hot and ff_hot, on the extracted core (doc/mismatch.md,
+generated on commit ec9d074, whose cells are those of 281ea77).
 
 | corner | baseline at the comparator input, mean and sigma (mV) | worst residual (%) | comparator gain at 1 fC, mean and sigma (mV/fC) | shaper gain at 4 fC, mean and sigma (mV/fC) |
 |---|---|---|---|---|
-| tt | 152.2, 12.6 | 0.51 | 17.67, 0.23 | 20.60, 0.26 |
-| ss_hot | 164.8, 13.2 | 0.35 | 16.25, 0.20 | 19.33, 0.22 |
-| ff_cold | 143.3, 12.3 | 0.52 | 19.07, 0.27 | 21.86, 0.30 |
+| tt | 150.0, 10.8 | 0.48 | 17.93, 0.15 | 20.89, 0.18 |
+| ss_hot | 160.9, 11.6 | 0.28 | 16.50, 0.13 | 19.61, 0.15 |
+| ff_cold | 142.8, 10.3 | 0.49 | 19.32, 0.18 | 22.15, 0.20 |
 
 | corner | least level margin, mean and sigma (mV) | least sample | samples under 0 |
 |---|---|---|---|
-| ss_hot | -0.3, 8.2 | -16.6 mV, source cascode | 10 of 16 |
-| ff_hot | -1.8, 3.6 | -8.7 mV, sink cascode | 11 of 16 |
+| ss_hot | -32.2, 8.5 | -46.2 mV, source cascode | 16 of 16 |
+| ff_hot | 3.3, 3.7 | -5.1 mV, sink cascode | 4 of 16 |
 
-The comparator gain at ss_hot sits 1.2 sigma over its 16 mV/fC floor, and one sample of 16 falls
-under it (15.99 mV/fC). The windows now take each device's own saturation voltage, and the
-source cascode at ss_hot and the sink cascode at ff_hot hold at the corners with 0.6 and 1.9 mV,
-well inside the mismatch spread. Both stay listed as open.
+The comparator gain at ss_hot now sits 3.9 sigma over its 16 mV/fC floor, and no sample falls
+under it. The source cascode at ss_hot misses its window at the corner itself and in every
+sample, and the sink cascode at ff_hot holds at the corner with 7.0 mV, about two sigma. Both
+stay listed as open.
 
 ## Layout
 
 ![The drawn preamplifier core](layout.png)
 
-The core measures 136 x 270 um. The input device is a multi-finger array with dummies at each
+The core measures 198 x 467 um (92,505 um², the area that `signoff run signoff/preamp.toml`
+printed on the clean clone of commit 281ea77). The input device is a multi-finger array with dummies at each
 end of each row, Rf, the Rpz units and the Rf replica units are interleaved in one row with
-dummies, and the MIM units stand side by side. Substrate ties run under and over every NMOS row.
-The project's own checks (`make rules`) find no LU.b or wide-metal spacing violation.
+dummies, and the MIM units stand side by side. Substrate ties run under and over every NMOS row
+and well ties under and over every PMOS row. The project's own checks (`make rules`, on the same
+clone) found no LU.b or wide-metal spacing violation.
 
 ## Sources of the figures
 
 | figures | run | netlist |
 |---|---|---|
-| performance table | CI run of commit e9cd338, `signoff run signoff/opal_strip.toml` | extracted core, other blocks schematic; the model row from the model bench |
-| pulse and noise plots | CI run of commit 306a811, `signoff run signoff/opal_strip.toml` | extracted core, other blocks schematic |
+| performance table, noise by device, faults | `signoff run signoff/opal_strip.toml` on a clean clone of commit 281ea77 | extracted core, other blocks schematic; the model row from the model bench |
+| pulse and noise plots | the same run, `python3 -m opal_strip.plots` | extracted core, other blocks schematic |
 | noise model, predictions, width optimum | `make model-record`, runs of commit bab2e7b | model, fitted to the extracted core; transistor points on the extracted core |
-| operating currents | `make currents`, commit f916b32 | extracted core |
+| operating currents | `make currents`, commit ec9d074 | extracted core |
 | linearity, spectra | `make linearity-long`, `make spectra`, commit f4d0cb1 | extracted core |
-| mismatch | `make mismatch`, commit 7677ea8 | extracted core |
-| crossings | `make crossings`, commit dc77f49 (the cells of 7677ea8) | extracted core |
-| supply budget | `make supply-budget`, commit 7677ea8 | extracted core, with ideal copies of one mechanism at a time |
-| layout checks | CI run of commit 77b19b6, `signoff run signoff/preamp.toml`, and `make rules` | drawn core |
+| mismatch | `make mismatch`, commit ec9d074 | extracted core |
+| crossings | `make crossings`, commit ec9d074 | extracted core |
+| supply budget | `make supply-budget`, commit ec9d074 | extracted core, with ideal copies of one mechanism at a time |
+| drawn core alone, layout checks | `signoff run signoff/preamp.toml` and `make rules` on the same clean clone of commit 281ea77 | drawn core |
 
-Commits f916b32 and 7677ea8 differ only in lowpass 2's r3 and c3 and two resistors of the
-preamplifier's reference, so the operating currents stand within a few percent. The model,
+Commits ec9d074 and 281ea77 have the same cells and benches; 281ea77 adds only records and
+notes. The model,
 linearity and spectra records were taken on the first supply structure (Cf of 100 fF) and were
 not run again on the present cells, so their figures describe that channel and not this one.

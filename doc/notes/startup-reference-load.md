@@ -8,4 +8,4 @@ The reference's cascode node ib and its diode node refc drift for about 20 us af
 
 ## Status
 
-Not fixed. Both filters are what holds the supply step, so making them smaller costs the supply row, and the row stays listed as open. A fix needs the filters charged from a node that is not the reference itself, for example a start-up path that precharges gcfilt and gfilt to their final level.
+Fixed, by the reference at 100 uA with a timed hold on the filter switches (the note on the reference current for start-up). The filters keep their size, so the supply row keeps what they give it. The start-up current now settles 3.7 to 5.7 us after 90 % of the fast ramp and the comparator input is ready 7.0 to 9.9 us after its end (signoff run on a clean clone of commit 281ea77).

@@ -65,3 +65,5 @@ Attempt 2 was dropped because its MOS capacitor on xm2's gate put 11 % of the ou
 In attempt 3 at ss_hot the branch moves 0.78 µA 20 ns after the rising edge, against the plan's 0.2 µA. About 0.2 µA of it is src's lag (0.49 mV, 2.5 % of the step) times xm2's 0.5 mS. The rest is xm2's gate lagging VDD by about 30 µV, which gm2 of 23 mS turns into 0.6 µA. That gate lag is src's lag coupled through xm2's own gate-drain capacitance, which is large because xm2 sits only 42 mV over its vdss. At tt the same two terms give 0.16 and 0.35 µA. Within the first 2 ns the replica removes the fold charge before it reaches the output, which halved the shaper's peak at tt, but the fold node still moves 4 to 5 mV and the output 2.3 to 2.5 mV within the edge.
 
 The supply-budget record on the final extracted core (make supply-budget) gives the figures by mechanism at every corner. The row stays listed in the pending file with its best figure. What bounds it is the room at 1.08 V: the branch term needs xm2 at 0.28 V or a gain-boosted source cascode, and both need about 50 mV that the stack at ss_hot does not have with Cf at 200 fF and the present output level.
+
+Since then every bench starts from the settled operating point and the preamplifier's reference runs at 100 µA (the notes on the operating point taken before the reference settled and on the reference current for start-up). On those cells the row gives 3.68 mV at tt, 4.32 at ss_cold, 7.98 at ss_hot, 3.74 at ff_cold and 4.02 at ff_hot (signoff run on a clean clone of commit 281ea77), so only ss_hot misses, and there xm2c sits under the 50 mV over its saturation voltage that the plan asks for. Holding fold 40 mV lower at ss_hot in a diagnostic copy gave 5.76 mV, so the best figure of this structure at ss_hot stays over the row (the note on the levels from the settled operating point).
