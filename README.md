@@ -45,9 +45,10 @@ signoff/pending still listed the start-up rows, which it met, and did not list t
 the list was brought up to date from it. signoff words each status "on the schematic" because
 the configuration is of kind models. On the same clone signoff/preamp.toml, the drawn core
 alone, ended in SIGNOFF PASS with DRC clean, LVS matched and its layout fault caught. Only
-SIGNOFF PASS is signed off. Rows that are not met
-stand in signoff/pending with their reasons: the supply step at ss_hot, the levels row at ss_hot,
-the input device's noise share, one planted fault, and the crossings and mismatch records.
+SIGNOFF PASS is signed off. Rows that are not met stand in signoff/pending with their reasons:
+the supply step at 1.08 V and 85 C (ss_hot, and with typical and fast transistors), the levels
+row at ss_hot, the input device's noise share, one planted fault, and the crossings and mismatch
+records.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

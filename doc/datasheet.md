@@ -93,7 +93,7 @@ signoff/pending.
 | gain at the shaper output | 16 to 24 mV/fC | 20.9 | 19.3 and 22.2 | ss_cold, ff_cold |
 | gain at the comparator input | 16 to 24 mV/fC | 18.0 | 16.6 and 19.3 | ss_hot, ff_cold |
 | integral nonlinearity, 0 to 16 fC | at most 2 % | 0.05 | 0.12 | ff_hot |
-| 20 mV supply step at the shaper output | at most 5 mV | 3.68 | 7.98 | ss_hot (missed) |
+| 20 mV supply step at the shaper output | at most 5 mV | 3.68 | 7.98 | ss_hot (missed; also missed at 1.08 V, 85 C with typical and fast transistors) |
 | residual 175 ns after 16 fC | at most 2 % | 0.17 | 0.19 | ff_cold |
 | residual over 16 mismatch samples at tt | at most 2 % | | 0.48 | sample 1 |
 | power | at most 4 mW | 3.61 | | |
@@ -221,7 +221,8 @@ times, and the sweep's ENC at the drawn width is 0.2 % over its minimum.
 A 20 mV step on VDD with 1 ns edges moves the shaper output by 3.68 to 7.98 mV on the extracted
 core against the 5 mV limit, so tt, ss_cold, ff_cold and ff_hot meet the row and ss_hot misses it
 (signoff run of commit 281ea77; doc/supply_budget.md, `make supply-budget` on the same cells,
-generated on commit ec9d074). The step reaches the channel through three paths.
+generated on commit ec9d074). At 1.08 V and 85 C the row is missed with typical transistors and
+with fast ones (6.9 mV, make crossings) as well. The step reaches the channel through three paths.
 
 - The lag of src behind VDD, which xm2's output conductance turns into branch current. xm2c's
   gate is held to VDD by about 150 pF of MOS capacitance in an n-well on VDD, and src lags 1.1 to
