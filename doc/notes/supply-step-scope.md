@@ -13,5 +13,5 @@ transistors as well.
 
 The fix is in the documents: the pending list, the README's list of unmet rows and the
 datasheet's performance table and supply-rejection section now give the miss at 1.08 V and 85 C
-with every process. No project run has covered typical transistors at 1.08 V and 85 C, so no
+with slow, typical and fast transistors. No project run has covered typical transistors at 1.08 V and 85 C, so no
 figure is quoted for that case.
